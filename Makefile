@@ -1,0 +1,78 @@
+# lansi make targets; `make help` lists them
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := hold cft ripple fvf testpin adc16
+IIN ?=
+
+export TMPDIR ?= /tmp
+# post scripts run as python3 from the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: help setup rtl typ corners mc check test pending signoff core lvs model logic testmode clean
+
+help:
+	@echo "make typ IIN=3.2u   convert one input current at the typical corner (schematic)"
+	@echo "make check          build from source, run the tests and every sign-off configuration"
+	@echo "make corners        run the transistor benches at tt, ss_cold and ff_hot"
+	@echo "make mc             run the transistor benches over the fixed-seed mismatch samples"
+
+# python environment
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.done
+
+# controller for co-simulation
+build/lansi_ctrl: rtl/lansi_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+rtl: build/lansi_ctrl
+
+typ: setup rtl
+	@$(PY) -m lansi.typ '$(IIN)'
+
+corners: setup rtl
+	set -o pipefail; for bench in $(BENCHES); do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/lansi.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/corners.log
+
+mc: setup rtl
+	set -o pipefail; for bench in hold cft testpin; do \
+	  signoff sim signoff/lansi.toml $$bench --corner tt --samples 8 || exit 1; \
+	done 2>&1 | tee build/mc.log
+
+build/tb_lansi_ctrl: rtl/lansi_ctrl.sv tests/rtl/tb_lansi_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+test: setup rtl build/tb_lansi_ctrl
+	vvp -n build/tb_lansi_ctrl
+	$(PY) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending (open items):"
+	@cat signoff/pending
+
+signoff: setup rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test pending signoff
+
+core lvs model logic testmode:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

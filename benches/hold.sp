@@ -1,0 +1,134 @@
+hold error of one cancelled memory over the input range
+
+.param jstand=4u step=1u
+.param period=500n
+
+* floating bootstrap plates stop the operating point at ss_cold without a shunt to ground
+.option rshunt=1e12
+
+* supplies and reference current
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 4u
+rref iref 0 100meg
+cref iref 0 2p
+
+xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
+
+* controller outputs, one sample and one hold a step
+vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
+rclk clks clk 1k
+vsa sas 0 pulse(0 {vddd} 125n 1n 1n 124n {period})
+rsa sas samp_a 1k
+vha has 0 pulse(0 {vddd} 250n 1n 1n 249n {period})
+rha has hold_a 1k
+rsb samp_b 0 1k
+rhb hold_b 0 1k
+rcv conv0 0 1k
+
+xphases vdda vddd 0 clk samp_a samp_b hold_a hold_b conv0
++ smpa smpab hlda hldab jna jnab smpb smpbb hldb hldbb jnb jnbb ina inab repl replb lat latb phases
+
+xmem vdda 0 d hinm resm vref vcp vfb vfbc smpa smpab hlda hldab jna jnab si_memory
+
+* input sink, on only while the memory samples; it carries j plus the stepped signal plus the
+* 4 ua that the doubler sources into the residue node while its input is idle
+iin vdda ind pwl(0 0 125n 0 126n {jstand+4u+0*step} 260n {jstand+4u+0*step} 261n 0
++ 625n 0 626n {jstand+4u+0*step} 760n {jstand+4u+0*step} 761n 0
++ 1125n 0 1126n {jstand+4u+1*step} 1260n {jstand+4u+1*step} 1261n 0
++ 1625n 0 1626n {jstand+4u+2*step} 1760n {jstand+4u+2*step} 1761n 0
++ 2125n 0 2126n {jstand+4u+3*step} 2260n {jstand+4u+3*step} 2261n 0
++ 2625n 0 2626n {jstand+4u+4*step} 2760n {jstand+4u+4*step} 2761n 0
++ 3125n 0 3126n {jstand+4u+5*step} 3260n {jstand+4u+5*step} 3261n 0
++ 3625n 0 3626n {jstand+4u+6*step} 3760n {jstand+4u+6*step} 3761n 0
++ 4125n 0 4126n {jstand+4u+7*step} 4260n {jstand+4u+7*step} 4261n 0
++ 4625n 0 4626n {jstand+4u+8*step} 4760n {jstand+4u+8*step} 4761n 0)
+rin ind 0 100meg
+xid ind ind 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xio ino ind 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xioc res vnc ino 0 sg13_lv_nmos w=8u l=0.5u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnb vnc vnc 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+rnb ibn2 vnc 1
+
+* the memory reaches the stage through current probes
+vres resm res 0
+vhin hinm hin 0
+
+* stage load: doubler, both comparators and the idle test mirror
+xdoubler vdda 0 hin res clo chi tcn tpc diglo dighi repl replb ibp1 ibn1 doubler
+xcomplo vdda 0 clo lat latb diglo diglob comparator
+xcomphi vdda 0 chi lat latb dighi dighib comparator
+xtest vdda 0 hin tcn tpc itest ten ibp2 testmirror
+vten tens 0 0
+rten tens ten 1k
+vtpin tpin 0 0.6
+rtpin tpin itest 1k
+xcw_hin hin 0 cparasitic c=15f
+xcw_res res 0 cparasitic c=15f
+xcw_d d 0 cparasitic c=5f
+xcw_lo diglo 0 cparasitic c=5f
+xcw_hi dighi 0 cparasitic c=5f
+
+* on-resistance of s1, 1 ua pushed into the memory gate late in the first sample phase, which is not recorded
+iron 0 xmem.g pwl(0 0 200n 0 201n 1u 240n 1u 241n 0)
+
+* threshold references for the saturation margins
+ivtm vtm 0 1u
+xvtm vtm vtm vdda vdda sg13_lv_pmos w=3u l=0.3u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+ivtc vtc 0 4u
+xvtc vtc vtc vdda vdda sg13_lv_pmos w=16u l=0.4u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u
+
+.tran 0.5n 5u
+.save i(vres) i(vhin) v(d) v(hin) v(res) v(xmem.vs) v(xmem.g) v(xmem.x) v(xmem.gr) v(xmem.ga) v(xmem.gb) v(vtm) v(vtc) v(vcp) v(vdda) v(smpa) v(jna) v(hlda) v(repl)
+
+.control
+run
+let vtm = vdda - v(vtm)
+let vtc = vdda - v(vtc)
+let mmsd = v(xmem.vs) - v(xmem.x)
+let mmsg = v(xmem.vs) - v(xmem.g)
+let mcsd = v(xmem.x) - v(d)
+let mcsg = v(xmem.x) - v(vcp)
+let mmmargin = mmsd - (mmsg - vtm)
+let mcmargin = mcsd - (mcsg - vtc)
+let s1vgs = v(xmem.ga) - v(d)
+let s2vgs = v(xmem.gb) - v(xmem.gr)
+shell rm -f hold.dat
+echo "# i_sampled i_held" > hold.dat
+let mm_min = 1
+let mc_min = 1
+let k = 1
+while k < 10
+  let ts = k * 500n + 249n
+  let th = k * 500n + 498n
+  meas tran is find i(vres) at=$&ts
+  meas tran ih find i(vhin) at=$&th
+  meas tran ms find mmmargin at=$&ts
+  meas tran mh find mmmargin at=$&th
+  meas tran cs find mcmargin at=$&ts
+  meas tran ch find mcmargin at=$&th
+  echo "$&is $&ih" >> hold.dat
+  let mm_min = min(mm_min, min(ms, mh))
+  let mc_min = min(mc_min, min(cs, ch))
+  let k = k + 1
+end
+let s1drop = v(xmem.g) - v(d)
+meas tran drop0 find s1drop at=199n
+meas tran drop1 find s1drop at=239n
+let s1ron = (drop1 - drop0) / 1u
+meas tran vgs1 find s1vgs at=4200n
+meas tran vgs2 find s2vgs at=4200n
+meas tran vs_hold find v(xmem.vs) at=4998n
+meas tran hin_v find v(hin) at=4998n
+meas tran res_v find v(res) at=4749n
+echo "mm_margin_v = $&mm_min"
+echo "mc_margin_v = $&mc_min"
+echo "s1_vgs_v = $&vgs1"
+echo "s1_ron_ohm = $&s1ron"
+echo "s2_vgs_v = $&vgs2"
+echo "vs_hold_v = $&vs_hold"
+echo "hin_v = $&hin_v"
+echo "res_v = $&res_v"
+.endc
+
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The architecture was reviewed before design by reviewers who had no part in it and worked from the
+requirements and the plan alone. They worked concrete cases by reading and hand calculation, without circuit
+simulation. Each finding below has been fixed in the plan, and the last column names what now covers it in this
+project, or says plainly that nothing does yet.
+
+A second review of the plan later added the cases listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 40 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - fatal
+     - At ss_cold the sampled nodes sit at 0.45 to 0.6 V, where an NMOS switch driven to 1.14 V has a
+       threshold near 0.75 V. Long switches that do close carry about 15 times the charge, about 55 nA
+       of signal-dependent hold error.
+     - S1, S2 and the IIN steering are constant-VGS bootstrapped or static transmission gates.
+       Steering switches that only carry current may be long-channel.
+     - hold and cft at tt, ss_cold and ff_hot, which also print the switch on-resistance and the
+       bootstrapped gate-source voltage. The crossing ff, 1.14 V, 85 C has not been run yet.
+   * - DR-2
+     - fatal
+     - With Io = 1 uA the follower gate sits 80 to 110 mV from the memory gate at 4 uA, so S1 and S2
+       inject different charge (66 % reduction at tt).
+     - Io = J + FS/2 = 8 uA with M3 the size of Mm, so both gates sit at one voltage at midscale.
+     - cft at every corner.
+   * - DR-3
+     - fatal
+     - Vref tracked VDDA, and in hold the finite output resistance of Io and M3 moved VS, giving 50 to
+       65 nA of held current against the 31 nA limit.
+     - Vref and the cascode bias filtered by rppd and MIM (3 us), Io and M3 cascoded.
+     - ripple at 50 mV (binding) and 100 mV (stretch), every corner. The row is not met yet and is on
+       the pending list, because each 1 ns edge still reaches VS through M4.
+   * - DR-4
+     - fatal
+     - Test mode enabled ITEST only while the chosen memory held inside a 2 us frame, so an averaging
+       meter read 12.5 to 87.5 % of the held current.
+     - The controller runs to TSTAGE once and freezes with that memory holding and the test mirror on.
+       A new TEST edge re-arms it.
+     - The controller testbench (tests/rtl) checks the freeze at several TSTAGE values. testpin checks
+       the mirror at 1, 4 and 7 uA on a block bench. The whole-circuit read over 20 us after the freeze is
+       not built yet and is on the pending list.
+   * - DR-5
+     - serious
+     - With the subtraction applied before the decision the sampling memory carried -1 to 15 uA and cut
+       off below 0.5 uA of signal.
+     - The sampling memory joins the residue node after the digit, and a replica loads the node before.
+     - adc16 at every corner, inputs 0.2 to 7.8 uA.
+   * - DR-6
+     - serious
+     - At ff_hot the memory's gate-source voltage is only 0.23 to 0.37 V, so one fixed cascode bias
+       cannot keep Mm and its cascode saturated from 1 to 13 uA.
+     - J = 4 uA (2 to 14 uA), Mm and M3 at L = 0.3 um, cascode gate from a replica at midscale.
+     - hold prints both saturation margins over the range and both phases at every corner.
+   * - DR-7
+     - serious
+     - In cycle 0 the photodiode capacitance joins the memory's diode node (81 ns at zero input with
+       5 pF), and a break-before-make gap lets the pin discharge.
+     - Make-before-break steering between memory A and an identical replica. Benches use 2 pF with
+       100 Mohm, and the datasheet states 2 pF as the largest source capacitance.
+     - adc16 and convert with that source.
+   * - DR-8
+     - serious
+     - During sampling the memory hangs its gate capacitance on VS, and with Io = 1 uA the follower
+       had 35 to 45 degrees of phase margin.
+     - Io = 8 uA and a Miller capacitor from M4's gate to VS.
+     - fvf at 0, 8 and 15 uA, both phases, every corner.
+   * - DR-9
+     - serious
+     - DNL is about 30 times the radix error, and the 0.27 % ratio target forced slow devices.
+     - Ratio budget 0.4 % one sigma with rppd degeneration. Settling is checked at the lowest current.
+     - The ratio's sigma over 8 mismatch samples was taken on a stage bench outside CI. The model's dnl
+       and missing_codes rows are not built yet and are on the pending list.
+   * - DR-10
+     - serious
+     - The noise estimate counted one gate, about 25 nA input-referred and ENOB near 6.25.
+     - Io = 8 uA, both gates budgeted, sampling bandwidth limited to what settling needs.
+     - Nothing yet. The enob stretch row needs the model, which is not built.
+   * - DR-11
+     - serious
+     - adc16 takes 5 to 30 minutes a corner, and a fault on a long row would rerun it at every corner.
+     - adc16 sets its minutes and its first working run is timed. Circuit faults aim at short rows.
+     - .ci/run prints its own wall time. The adc16 times are in the datasheet's verification section.
+       The planted faults are not built yet.
+   * - DR-12
+     - minor
+     - The seven-digit sum runs to 254, so truncating it overflows, and plain truncation gives 50 at
+       3.2 uA.
+     - Code = (S + 1) >> 1, with a fixed offset of -0.25 LSB.
+     - The controller testbench checks known digit sums and 3.2 uA giving 51. make typ IIN=3.2u runs
+       the whole circuit.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-1
+     - A test freeze or a long reset stops the clock phases, so the bootstrap capacitors droop. The
+       input replica's switch could open and let the photodiode pull IIN below VSS, and the first
+       sample after the freeze could be taken by a switch that never recharged.
+     - The input replica path is a static transmission gate that stays on through a freeze and through
+       reset. The controller runs one discarded conversion after reset and before each test run, and no
+       memory samples in a freeze.
+     - The controller testbench checks the discarded conversions and that neither memory samples in a
+       freeze. A testpin case that starts with the bootstrap capacitors discharged is not built yet and
+       is on the pending list.

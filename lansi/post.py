@@ -1,0 +1,123 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .datafile import DataError, read_table
+
+CONVERSIONS = 16
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def hold(folder):
+    table = read_table(folder / "hold.dat", 2)
+    if len(table) < 2:
+        raise DataError(f"{folder / 'hold.dat'}: need at least two steps")
+    return {"sig_error_na": 1e9 * measure.hold_error(table[:, 0], table[:, 1])}
+
+
+def cft(folder):
+    path = folder / "cft.dat"
+    table = read_table(path, 2, rows=2)
+    flags = sorted(table[:, 0].tolist())
+    if flags != [0.0, 1.0]:
+        raise DataError(f"{path}: expected one line flagged 1 and one flagged 0")
+    cancelled = table[table[:, 0] == 1.0, 1][0]
+    reference = table[table[:, 0] == 0.0, 1][0]
+    return {"reduction_pct": measure.feedthrough_reduction(cancelled, reference)}
+
+
+def ripple(folder):
+    table = read_table(folder / "ripple.dat", 3)
+    return {"shift_na": 1e9 * measure.ripple_shift(table[:, 1], table[:, 2])}
+
+
+def fvf(folder):
+    paths = sorted(folder.glob("fvf_*.dat"))
+    if not paths:
+        raise DataError(f"{folder}/fvf_*.dat: missing")
+    margins = []
+    for path in paths:
+        table = read_table(path, 3)
+        try:
+            margins.append(measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+        except ValueError as error:
+            raise DataError(f"{path}: {error}") from None
+    return {"pm_deg": min(margins)}
+
+
+def testpin(folder):
+    table = read_table(folder / "testpin.dat", 2)
+    return {"error_pct": measure.test_pin_error(table[:, 0], table[:, 1])}
+
+
+def adc16(folder):
+    table = read_table(folder / "adc16.dat", 2, rows=CONVERSIONS)
+    current, code = table[:, 0], table[:, 1]
+    _check_codes(folder / "adc16.dat", code)
+    return {
+        "inl_lsb": measure.inl_best_fit(current, code),
+        "reversals": measure.reversals(current, code),
+        "code_error_lsb": measure.code_error(current, code),
+    }
+
+
+def convert(folder):
+    table = read_table(folder / "adc16.dat", 2, rows=1)
+    _check_codes(folder / "adc16.dat", table[:, 1])
+    return {"code_error_lsb": measure.code_error(table[:, 0], table[:, 1])}
+
+
+def _check_codes(path, code):
+    if np.any(code != np.round(code)) or np.any(code < 0) or np.any(code > 127):
+        raise DataError(f"{path}: codes must be whole numbers from 0 to 127")
+
+
+BENCHES = {
+    "hold": hold,
+    "cft": cft,
+    "ripple": ripple,
+    "fvf": fvf,
+    "testpin": testpin,
+    "adc16": adc16,
+    "convert": convert,
+}
+
+
+def figures(bench, folder):
+    if bench not in BENCHES:
+        raise DataError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
+    try:
+        return BENCHES[bench](Path(folder))
+    except ValueError as error:
+        raise DataError(f"{bench}: {error}") from None
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m lansi.post BENCH", file=sys.stderr)
+        return 2
+    try:
+        results = figures(argv[0], _folder())
+    except DataError as error:
+        print(f"lansi.post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

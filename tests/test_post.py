@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from lansi import LSB, post
+from lansi.datafile import DataError, read_table
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def adc16_text(codes=None):
+    current = np.linspace(0.2e-6, 7.8e-6, 16)
+    if codes is None:
+        codes = np.floor(current / LSB + 0.25)
+    lines = ["# iin code"] + [f"{i:.6e} {int(c)}" for i, c in zip(current, codes)]
+    return "\n".join(lines) + "\n"
+
+
+def run(monkeypatch, folder, bench, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main([bench])
+    return status, capsys.readouterr()
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def test_adc16_figures(tmp_path, monkeypatch, capsys):
+    current = np.linspace(0.2e-6, 7.8e-6, 16)
+    codes = np.round(current / LSB)
+    codes[9] = codes[8]
+    write(tmp_path, "adc16.dat", adc16_text(codes))
+    status, output = run(monkeypatch, tmp_path, "adc16", capsys)
+    assert status == 0
+    values = figures(output.out)
+    assert values["reversals"] == 1
+    assert values["code_error_lsb"] == pytest.approx(abs(codes[9] - current[9] / LSB), rel=1e-4)
+    assert 3 < values["inl_lsb"] < 8
+
+
+def test_convert_one_line(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "adc16.dat", "3.2e-6 51\n")
+    status, output = run(monkeypatch, tmp_path, "convert", capsys)
+    assert status == 0
+    values = figures(output.out)
+    assert values["code_error_lsb"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_hold_in_nanoamperes(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "hold.dat", "0 1e-7\n4e-6 4.1e-6\n8e-6 8.112e-6\n")
+    status, output = run(monkeypatch, tmp_path, "hold", capsys)
+    assert status == 0
+    assert figures(output.out)["sig_error_na"] == pytest.approx(8, rel=1e-6)
+
+
+def test_cft_lines_in_either_order(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "cft.dat", "1 -5e-9\n0 4e-8\n")
+    status, output = run(monkeypatch, tmp_path, "cft", capsys)
+    assert status == 0
+    assert figures(output.out)["reduction_pct"] == pytest.approx(87.5)
+    write(tmp_path, "cft.dat", "0 4e-8\n1 -5e-9\n")
+    status, output = run(monkeypatch, tmp_path, "cft", capsys)
+    assert figures(output.out)["reduction_pct"] == pytest.approx(87.5)
+
+
+def test_cft_needs_both_flags(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "cft.dat", "1 -5e-9\n1 4e-8\n")
+    status, output = run(monkeypatch, tmp_path, "cft", capsys)
+    assert status == 1
+    assert "flagged" in output.err
+
+
+def test_ripple_and_testpin(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "ripple.dat", "0 4.02e-6 4e-6\n1e-7 3.975e-6 4e-6\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert figures(output.out)["shift_na"] == pytest.approx(25)
+    write(tmp_path, "testpin.dat", "1e-6 1.015e-6\n7e-6 7.07e-6\n")
+    status, output = run(monkeypatch, tmp_path, "testpin", capsys)
+    assert figures(output.out)["error_pct"] == pytest.approx(1.5)
+
+
+def test_fvf_takes_the_smallest_margin(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 9, 2000)
+    s = 1j * frequency
+    for name, pole in (("fvf_a.dat", 1e6), ("fvf_b.dat", 3e5)):
+        gain = 1e3 / ((1 + s / 1e3) * (1 + s / pole))
+        rows = [f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(frequency, gain)]
+        write(tmp_path, name, "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "fvf", capsys)
+    assert status == 0
+    # the lower second pole gives the smaller margin
+    assert 25 < figures(output.out)["pm_deg"] < 35
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    ("# only a comment\n", "empty"),
+    ("3.2e-6 fifty\n", "not a number"),
+    ("3.2e-6 51 7\n", "columns"),
+    ("3.2e-6 nan\n", "non-finite"),
+    ("3.2e-6 51.5\n", "whole numbers"),
+    ("3.2e-6 51\n4e-6 64\n", "expected 1 data lines"),
+])
+def test_convert_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message):
+    if text is not None:
+        write(tmp_path, "adc16.dat", text)
+    status, output = run(monkeypatch, tmp_path, "convert", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
+
+
+def test_adc16_needs_sixteen_conversions(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "adc16.dat", "".join(adc16_text().splitlines(True)[:-1]))
+    status, output = run(monkeypatch, tmp_path, "adc16", capsys)
+    assert status == 1
+    assert "expected 16" in output.err
+
+
+def test_missing_folder_and_unknown_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["adc16"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 1
+    assert "unknown bench" in capsys.readouterr().err
+
+
+def test_read_table_skips_comments(tmp_path):
+    path = write(tmp_path, "x.dat", "# a b\n\n1 2\n  3 4  \n")
+    assert read_table(path, 2).tolist() == [[1, 2], [3, 4]]
+    with pytest.raises(DataError):
+        read_table(path, 3)
