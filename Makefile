@@ -19,6 +19,7 @@ help:
 	@echo "make check          build from source, run the tests and every sign-off configuration"
 	@echo "make corners        run the transistor benches at tt, ss_cold and ff_hot"
 	@echo "make mc             run the transistor benches over the fixed-seed mismatch samples"
+	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA"
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -41,9 +42,7 @@ typ: setup rtl
 
 corners: setup rtl
 	set -o pipefail; for bench in $(BENCHES); do \
-	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/lansi.toml $$bench --corner $$corner || exit 1; \
-	  done; \
+	  signoff sim signoff/lansi.toml $$bench || exit 1; \
 	done 2>&1 | tee build/corners.log
 
 mc: setup rtl
@@ -71,7 +70,12 @@ signoff: setup rtl
 
 check: test pending signoff
 
-core lvs model logic testmode:
+testmode: setup rtl
+	set -o pipefail; for current in 1e-6 4e-6 7e-6; do \
+	  signoff sim benches/make.toml testmode --corner tt --at iin=$$current || exit 1; \
+	done 2>&1 | tee build/testmode.log
+
+core lvs model logic:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -15,10 +15,15 @@ cref iref 0 2p
 
 xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
+* start the operating point near the reference diode voltage, without it the solver stalls on iref at ss_cold
+.nodeset v(iref)=0.45 v(vfb)=0.45
+
 * controller outputs, one sample and one hold a step
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
-vsa sas 0 pulse(0 {vddd} 125n 1n 1n 124n {period})
+* the first 20 ns sample gives the held gates a DC path, so the operating point finds a working follower
+vsa sas sai pulse(0 {vddd} 125n 1n 1n 124n {period})
+vsi sai 0 pwl(0 {vddd} 20n {vddd} 21n 0)
 rsa sas samp_a 1k
 vha has 0 pulse(0 {vddd} 250n 1n 1n 249n {period})
 rha has hold_a 1k

@@ -22,10 +22,14 @@ cref iref 0 2p
 
 xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
+* start the operating point near the reference diode voltage, without it the solver stalls on iref at ss_cold
+.nodeset v(iref)=0.45 v(vfb)=0.45
+
 * controller outputs, a samples the input and holds, b samples the residue and holds
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
-vsa sas 0 pwl(0 0 125n 0 126n {vddd} 250n {vddd} 251n 0)
+* the first 20 ns sample gives the held gates of memory a a DC path, so the operating point finds a working follower
+vsa sas 0 pwl(0 {vddd} 20n {vddd} 21n 0 125n 0 126n {vddd} 250n {vddd} 251n 0)
 rsa sas samp_a 1k
 vha has 0 pwl(0 0 250n 0 251n {vddd} 500n {vddd} 501n 0)
 rha has hold_a 1k

@@ -37,7 +37,7 @@ xn7 VPC VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u 
 xp7 VPC VPC VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ weak diode sets the cascode gate a saturation voltage below the unit gate
 
 * follower reference from a half-size copy of m3 at half its current
-xra VDDA SA VSS rppd w=0.5u l=57u b=0 $ 30 kohm, 0.12 v at 4 ua
+xra VDDA SA VSS rppd w=0.5u l=43u b=0 $ 23 kohm, 0.09 v at 4 ua
 xm3r VRU VRU SA SA sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ half of m3
 xn4c VRU VFBC N4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
 xn4 N4 VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
@@ -45,7 +45,7 @@ xrr VRU VREF VSS rppd w=0.5u l=1900u b=0 $ 1 mohm, with 3 pf a 3 us filter again
 xcr VREF VSS cap_cmim w=45u l=45u $ 3 pf
 
 * memory cascode gate from a narrow copy of the memory at midscale density
-xrb VDDA SB VSS rppd w=0.5u l=57u b=0 $ 30 kohm, copies the follower drop
+xrb VDDA SB VSS rppd w=0.5u l=45u b=0 $ 24 kohm, the cascode gate sits higher than the follower drop alone would put it
 xmbr VCU VCU SB SB sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ quarter density of mm for about 0.1 v of drain margin
 xn5c VCU VFBC N5 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
 xn5 N5 VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit

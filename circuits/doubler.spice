@@ -28,7 +28,7 @@ xco4 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=
 xrp dref IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 2 uA
 xrr dref VSS VSS rppd w=0.5u l=290u $ 150 kohm, 0.3 V, a resistor because a gate-source voltage spreads too far over the corners
 xat at IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 2 uA tail
-xa1 ad dref at VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ wide for gm, 16 um2 for a low offset
+xa1 ad dref at VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ wide for gm at 1 uA
 xa2 TCN ai at VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ matches xa1
 xa3 ad ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load, small so its pole stays above the loop's unity gain
 xa4 TCN ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load
@@ -48,9 +48,10 @@ xmqh aqh HIN sqh VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4
 xrqh sqh VSS VSS rppd w=0.5u l=28u $ matches the unit
 xcqh CHI tcp aqh VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ narrow, little drain capacitance
 
-* cascode gate follows HIN
-* The cascode gate sits 50 mV above HIN so that every main device keeps the same drain voltage
-* from 2 to 14 uA. The 2 uA that sets the shift also enters HIN, and the residue source returns it twice.
+* comparator copy cascodes follow HIN
+* The copies keep a passive cascode line 50 mV above HIN, because their drains swing rail to rail and
+* would kick the regulated lines. The 2 uA that sets the shift also enters HIN, and the residue source
+* returns it twice.
 xrb tcp HIN VSS rppd w=0.5u l=48u $ 25 kohm, 50 mV at 2 uA
 xpbm pb IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ half the reference
 xpbc tcp TPC pb VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ cascode

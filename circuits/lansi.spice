@@ -1,6 +1,7 @@
 .subckt lansi VDDA VDDD VSS IIN IREF ITEST CLK SAMP_A SAMP_B HOLD_A HOLD_B CONV0 TEST_EN DIG_LO DIG_HI
 
 * bias
+* IBN2 is a spare 4 uA feed and stays open, where its cascoded source carries nothing
 xbias VDDA VSS IREF VREF VCP VFB VFBC IBP1 IBP2 IBN1 IBN2 bias
 
 * switch drives

@@ -11,4 +11,5 @@ cascoded, so both thresholds sat 11 % high: about x = 4 uA and 6.3 uA instead of
 one left the 1 uA that the redundancy tolerates, and a held x of 6.28 uA sat on it. The stage benches
 fed the doubler from an ideal 4 uA source, so they could not see the error.
 
-The fix is to cascode the bias cell's IBN mirror so that every threshold follows IREF.
+The bias cell's IBN outputs are now cascoded and fed from a cascoded copy of the reference sink
+(the note "Bias source currents 12 % high"), so every threshold follows IREF.

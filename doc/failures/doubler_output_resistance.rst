@@ -11,4 +11,4 @@ high, and the 0.5 um cascodes that settling requires have little gain.
 
 The output cascodes are now regulated. An amplifier holds the common drain of the four output units
 at the drain voltage of the input units, and the same shift in the residue voltage moves the doubled
-current by 10 nA instead of 67 nA (ratio testbench, typical).
+current by 7 nA instead of 67 nA (ratio testbench, typical).

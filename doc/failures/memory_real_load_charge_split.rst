@@ -13,5 +13,5 @@ gate than with the stand-in load.
 The capacitor on the outer node of S2 was raised from 15 fF so that S2 again splits its charge
 like S1.
 The hold error wants about 45 fF and the feedthrough row at 4 uA about 28 fF at typical and 34 fF
-at ff_hot, where 1 fF moves the offset by about 4 nA, so the capacitor is a compromise and must be
-set again once the memory and the residue node are drawn.
+at ff_hot, where 1 fF moves the offset by about 4 nA, so 31 fF is used as a compromise.
+It must be set again once the memory and the residue node are drawn.

@@ -1,0 +1,181 @@
+lansi datasheet
+===============
+
+lansi is a 7-bit current-mode cyclic ADC hard macro on IHP SG13G2. It converts a monitor-photodiode
+current of 0 to 8 uA at 500 kS/s from a 1.2 V supply. Conversion control is a small synchronous controller.
+The analog part is built from switched-current (SI) memories whose clock feedthrough is cancelled by a
+flipped voltage follower and a reference switch, following the technique of C. Sawigun and W. A. Serdijn,
+"0.75 V micro-power SI memory cell with feedthrough error reduction", Electronics Letters, 2008, sections
+"Voltage-feedthrough cancellation" and "Low-voltage micro-power SI memory".
+
+Every figure in this datasheet is from a simulation of the schematic (no layout exists yet) and names the
+run that made it.
+
+Operation
+---------
+
+One conversion takes eight cycles of the 4 MHz clock CLK. In cycle 0 memory A samples the input current on
+top of a standing current J of 4 uA. In each of cycles 1 to 7 one memory holds the stage value x while the
+other samples the residue 2x - d (FS/2), where FS = 8 uA and d is a 1.5-bit digit (0, 1 or 2) from two
+current comparators at x = 3 uA and x = 5 uA. The memories swap roles every cycle. The controller forms the
+sum S of the seven digits weighted 64 down to 1 and outputs CODE = (S + 1) >> 1. The comparators'
+redundancy tolerates up to 1 uA of comparator error, so only the doubler's ratio and the subtraction
+current set the linearity.
+
+The full scale equals twice the reference current IREF, so the code is ratiometric to IREF. There is no
+trim, so every error below is untrimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - analog supply, 1.14 to 1.26 V
+   * - VDDD
+     - supply
+     - logic supply, same range
+   * - VSS
+     - ground
+     - the one ground and substrate tie
+   * - IIN
+     - input
+     - photodiode current, 0 to 8 uA, flowing out of the pin into the photodiode cathode. The pin sits
+       near 0.57 V. The largest source capacitance is 2 pF.
+   * - IREF
+     - input
+     - 4 uA reference current into the pin
+   * - ITEST
+     - output
+     - copy of the held stage current, sunk from a pin held at 0.6 V while test mode is frozen; zero
+       otherwise
+   * - CLK
+     - input
+     - 4 MHz clock (VDDD levels)
+   * - RST_N
+     - input
+     - asynchronous reset, active low
+   * - TEST
+     - input
+     - test mode request, acting on its rising edge
+   * - TSTAGE[2:0]
+     - input
+     - the cycle whose held current ITEST shows, latched at TEST's rising edge
+   * - CODE[6:0]
+     - output
+     - last result, updated with VALID
+   * - VALID
+     - output
+     - high for one clock cycle when CODE is new
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in the cycle
+     - Event
+   * - 0
+     - CLK rises. The sampling memory's switches open before anything else moves.
+   * - about 5 ns
+     - after a break-before-make gap the other memory drives the doubler and the comparators reset
+   * - 125 ns
+     - CLK falls. The comparators latch on the held current.
+   * - about 135 ns
+     - the digit has switched the subtraction, and the sampling memory joins the residue node
+
+After RST_N is released the controller runs one discarded conversion before the first VALID, because the
+bootstrapped switch drives start without charge. Cycle 0 of that conversion starts at the third rising edge
+of CLK after the release. A result appears on CODE with VALID during cycle 0 of the following conversion,
+once every 2 us, and CODE holds until the next VALID.
+
+Test mode
+---------
+
+A rising edge of TEST latches TSTAGE. The running conversion finishes, one discarded conversion runs, and
+the next conversion stops in cycle TSTAGE (1 for TSTAGE = 0) with that cycle's memory holding and the test
+mirror on. The freeze lasts while TEST stays high. A tester reads ITEST into a pin held at 0.6 V. When TEST
+falls one discarded conversion runs and normal conversion resumes.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+   * - si_memory
+     - PMOS memory Mm (3/0.3 um) on the output VS of a flipped voltage follower (M3 the size of Mm, sink
+       Io of 8 uA, both cascoded), bootstrapped sampling switch S1 and reference switch S2, 0.3 pF MIM
+       capacitor on each gate, hold and join transmission gates. Two instances.
+   * - si_input
+     - J sink of 4 uA for cycle 0 and make-before-break steering of IIN between memory A and a replica
+       diode. The replica path is a static transmission gate, so it stays on through a test freeze and
+       through reset.
+   * - phases
+     - non-overlapping and delayed switch drives from CLK and the controller's outputs, built from gates
+       and rppd-MIM delays
+   * - bias
+     - mirrors IREF into every standing current, makes VREF from a replica of M3 and VCP from a replica of
+       Mm, each filtered by 1 Mohm and 3 pF
+   * - doubler
+     - degenerated NMOS mirror of gain 2 with regulated cascodes, the switched subtraction sources, the
+       residue-node replica, the comparator copies and thresholds
+   * - comparator
+     - clamped inverter and regenerative latch with an SR latch on its output. Two instances, at x = 3 uA
+       and x = 5 uA.
+   * - testmirror
+     - cascoded copy of the held stage current into ITEST while test mode is frozen
+
+Performance
+-----------
+
+RESULTS
+
+Verification
+------------
+
+The benches are plain ngspice decks in benches/, run by signoff at tt (1.2 V, 27 C), ss_cold (1.14 V,
+-40 C, wcs passives) and ff_hot (1.26 V, 85 C, bcs passives). Each block bench loads its block with the
+next stage, and the whole-circuit benches run the controller in Icarus through d_cosim, with a 2 pF and
+100 Mohm photodiode and a reference source with its own output resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+   * - hold
+     - one memory with the bias cell, the doubler, both comparators and the idle test mirror as its load,
+       the input stepped from 0 to 8 uA, held minus sampled current with its mean removed
+   * - cft
+     - the same memory at 4 uA, once as designed and once with the follower gate tied to VREF
+   * - ripple
+     - a stage with a 5 MHz square wave of 50 mV (and 100 mV) with 1 ns edges on VDDA against none, twelve
+       edge offsets over one period
+   * - fvf
+     - loop gain of the follower in both phases at 0, 8 and 15 uA
+   * - testpin
+     - the doubler and test mirror fed by a held-current source of kit devices at x = 1, 4 and 7 uA, ITEST
+       into a pin held at 0.6 V
+   * - adc16
+     - the whole circuit converting 16 currents from 0.2 to 7.8 uA at 500 kS/s
+   * - convert
+     - the whole circuit converting one current, used by make typ
+   * - testmode (make testmode)
+     - the whole circuit in test mode with TSTAGE = 1, starting with the bootstrap capacitors
+       discharged, ITEST read at seven times over 20 us after the freeze
+
+The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread each, on this project's
+8-core build machine (signoff sim of adc16, schematic: 18 min 22 s for tt and ff_hot together, 19 min 44 s
+for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
+
+Noise is not yet estimated. ngspice has no periodic noise analysis and its devices are silent in transient,
+so the sampled noise will be an estimate from .noise once the model exists.
