@@ -74,9 +74,6 @@ xcw_d d 0 cparasitic c=5f
 xcw_lo diglo 0 cparasitic c=5f
 xcw_hi dighi 0 cparasitic c=5f
 
-* on-resistance of s1, 1 ua pushed into the memory gate late in the first sample phase, which is not recorded
-iron 0 xmem.g pwl(0 0 200n 0 201n 1u 240n 1u 241n 0)
-
 * threshold references for the saturation margins
 ivtm vtm 0 1u
 xvtm vtm vtm vdda vdda sg13_lv_pmos w=3u l=0.3u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -117,10 +114,6 @@ while k < 10
   let mc_min = min(mc_min, min(cs, ch))
   let k = k + 1
 end
-let s1drop = v(xmem.g) - v(d)
-meas tran drop0 find s1drop at=199n
-meas tran drop1 find s1drop at=239n
-let s1ron = (drop1 - drop0) / 1u
 meas tran vgs1 find s1vgs at=4200n
 meas tran vgs2 find s2vgs at=4200n
 meas tran vs_hold find v(xmem.vs) at=4998n
@@ -129,7 +122,6 @@ meas tran res_v find v(res) at=4749n
 echo "mm_margin_v = $&mm_min"
 echo "mc_margin_v = $&mc_min"
 echo "s1_vgs_v = $&vgs1"
-echo "s1_ron_ohm = $&s1ron"
 echo "s2_vgs_v = $&vgs2"
 echo "vs_hold_v = $&vs_hold"
 echo "hin_v = $&hin_v"

@@ -26,7 +26,31 @@ voltage.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run that `make check` makes (`signoff run signoff/lansi.toml`,
+its report in build/signoff/lansi/), run by .ci/run in a clean clone of this repository on 2026-12-23. All
+of them are simulations of the schematic, since no block is drawn yet. Rows marked pending are listed in
+signoff/pending with their reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| hold_error: signal-dependent hold error, 0 to 8 uA | at most 30 nA | 10.8 | 26.6 | 6.5 | schematic | met, with the range at ss_cold short of 8 uA (pending hold_range); the specification asks for the extracted core, which is pending |
+| cft_reduction: feedthrough error at 4 uA against the reference switch held | at least 80 % | 93.1 | 99.3 | 93.9 | schematic | met (extracted core pending) |
+| supply_ripple: held residue moved by 50 mV of supply square wave | at most 31 nA | 1069 | 1972 | 1267 | schematic | missed, pending |
+| supply_ripple_100mv (stretch) | at most 31 nA | 5766 | 6191 | 5009 | schematic | missed, gates nothing |
+| follower_pm: follower loop phase margin | at least 60 deg | 87.0 | 83.0 | 88.5 | schematic | met |
+| inl: sixteen currents against the best-fit line | at most 1.5 LSB | 0.61 | 0.00 | 0.66 | schematic | met |
+| monotonic: code reversals among sixteen currents | 0 | 0 | 0 | 0 | schematic | met |
+| convert_typ: worst code error, typical | at most 2 LSB | 0.8 | | | schematic | met |
+| convert: worst code error, every corner | at most 4 LSB | 0.8 | 1.8 | 0.8 | schematic | met |
+| power: both supplies converting at 500 kS/s | at most 250 uW | 168 | | | schematic | met |
+| test_pin: test-pin current against the held current | at most 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
+| dnl, missing_codes, enob (stretch), model_agreement | | | | | model | not built, pending |
+| logic_bench, reset_test | | | | | | not built, pending |
+| flow_setup, flow_hold, flow_route | | | | | | not built, pending |
+
+The sixteen test currents step by 8.1 LSB, so the best-fit INL samples only sixteen points of the transfer.
+The ss_cold codes happen to lie on one straight line, which gives an INL near zero there.
+The datasheet (doc/datasheet.rst) gives the operation, pins, timing and test mode.
 
 ## Set-up
 
