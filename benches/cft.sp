@@ -1,6 +1,6 @@
 feedthrough of one memory at 4 ua, cancelled and with the follower gate tied to vref
 
-.param jstand=4u step=1u
+.param jstand=4u step=1u idle=4u
 .param period=500n
 
 * floating bootstrap plates stop the operating point at ss_cold without a shunt to ground
@@ -15,17 +15,22 @@ cref iref 0 2p
 
 xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
-* start the operating point near the reference diode voltage, without it the solver stalls on iref at ss_cold
-.nodeset v(iref)=0.45 v(vfb)=0.45
+* start the bias loop near its working point, without it the solver stalls on iref at ss_cold and in
+* some mismatch samples
+.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26
 
 * controller outputs, one sample and one hold a step
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
-* the first 20 ns sample gives the held gates a DC path, so the operating point finds a working follower
+* The bootstrap plates float in the operating point while a switch is on, so the memory starts
+* holding with both held gates set, and a first sample from 3 ns to 20 ns gives the follower its state.
+.param gric=0.5
+.ic v(xmem.g)=0.6 v(xmem.gr)={gric}
 vsa sas sai pulse(0 {vddd} 125n 1n 1n 124n {period})
-vsi sai 0 pwl(0 {vddd} 20n {vddd} 21n 0)
+vsi sai 0 pwl(0 0 2n 0 3n {vddd} 20n {vddd} 21n 0)
 rsa sas samp_a 1k
-vha has 0 pulse(0 {vddd} 250n 1n 1n 249n {period})
+vha has hai pulse(0 {vddd} 250n 1n 1n 249n {period})
+vhi hai 0 pwl(0 {vddd} 1n {vddd} 1.5n 0)
 rha has hold_a 1k
 rsb samp_b 0 1k
 rhb hold_b 0 1k
@@ -37,8 +42,8 @@ xphases vdda vddd 0 clk samp_a samp_b hold_a hold_b conv0
 xmem vdda 0 d hinm resm vref vcp vfb vfbc smpa smpab hlda hldab jna jnab si_memory
 
 * input sink, on only while the memory samples; it carries j plus 4 ua of signal plus the
-* 4 ua that the doubler sources into the residue node while its input is idle
-iin vdda ind pulse(0 {jstand+4u+4*step} 125n 1n 1n 134n {period})
+* current that the doubler sources into the residue node while its input is idle
+iin vdda ind pulse(0 {jstand+idle+4*step} 125n 1n 1n 134n {period})
 rin ind 0 100meg
 xid ind ind 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xio ino ind 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -65,8 +70,8 @@ xcw_d d 0 cparasitic c=5f
 xcw_lo diglo 0 cparasitic c=5f
 xcw_hi dighi 0 cparasitic c=5f
 
-* reference case, the follower gate tied to vref so that s2 cancels nothing; 10 kohm keeps the
-* tie within a few nanoseconds without the stiffness that stops the solver at the corners
+* reference case, the follower gate tied to vref so that s2 cancels nothing; 100 kohm settles the
+* tie within 30 ns, and 10 kohm stopped the operating point in one mismatch sample
 .param rtie=1e15
 rtie xmem.gr vref {rtie}
 
@@ -74,9 +79,28 @@ rtie xmem.gr vref {rtie}
 .save i(vres) i(vhin) v(xmem.gr) v(vref)
 
 .control
+* Vref's filter needs microseconds, so the follower gate starts at the reference that a first
+* operating point finds with the switches open.
+tran 0.1n 0.2n
+let vrefop = v(vref)[0]
+set vrefv = $&vrefop
+alterparam gric=$vrefv
+destroy all
+reset
+
+* The sink is trimmed in a short run so that the memory takes exactly j + 4 ua in every mismatch
+* sample, the current at which the follower gate and the memory gate sit at one voltage.
+tran 0.5n 300n
+meas tran ifirst find i(vres) at=249n
+let idlenew = 4e-6 + (8e-6 - ifirst)
+set idlev = $&idlenew
+alterparam idle=$idlev
+destroy all
+reset
+
 shell rm -f cft.dat
 echo "# flag error" > cft.dat
-foreach tie 1e15 1e4
+foreach tie 1e15 1e5
   alterparam rtie=$tie
   reset
   run

@@ -42,7 +42,7 @@ xm3r VRU VRU SA SA sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.45p ad=0.45p ps=3.6u pd=
 xn4c VRU VFBC N4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
 xn4 N4 VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
 xrr VRU VREF VSS rppd w=0.5u l=1900u b=0 $ 1 mohm, with 3 pf a 3 us filter against supply edges
-xcr VREF VSS cap_cmim w=45u l=45u $ 3 pf
+xcr VREF VDDA cap_cmim w=45u l=45u $ 3 pf, to vdda so that the reference follows the memory source
 
 * memory cascode gate from a narrow copy of the memory at midscale density
 xrb VDDA SB VSS rppd w=0.5u l=45u b=0 $ 24 kohm, the cascode gate sits higher than the follower drop alone would put it
@@ -50,6 +50,6 @@ xmbr VCU VCU SB SB sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=
 xn5c VCU VFBC N5 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
 xn5 N5 VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
 xrc VCU VCP VSS rppd w=0.5u l=1900u b=0 $ 1 mohm, supply edges must not reach the cascode gate
-xcc VCP VSS cap_cmim w=45u l=45u $ 3 pf
+xcc VCP VDDA cap_cmim w=45u l=45u $ 3 pf, to vdda as the memory stack
 
 .ends bias

@@ -36,8 +36,17 @@ def cft(folder):
 
 
 def ripple(folder):
-    table = read_table(folder / "ripple.dat", 3)
-    return {"shift_na": 1e9 * measure.ripple_shift(table[:, 1], table[:, 2])}
+    path = folder / "ripple.dat"
+    table = read_table(path, 5)
+    memory = table[:, 0]
+    if sorted(set(memory.tolist())) != [1.0, 2.0]:
+        raise DataError(f"{path}: expected rows of the input memory (1) and the residue memory (2)")
+    held, quiet = table[:, 3], table[:, 4]
+    figures = {"shift_na": 1e9 * measure.ripple_shift(held, quiet)}
+    for number, name in ((1.0, "input"), (2.0, "residue")):
+        rows = memory == number
+        figures[f"shift_{name}_na"] = 1e9 * measure.ripple_shift(held[rows], quiet[rows])
+    return figures
 
 
 def fvf(folder):

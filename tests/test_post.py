@@ -78,10 +78,42 @@ def test_cft_needs_both_flags(tmp_path, monkeypatch, capsys):
     assert "flagged" in output.err
 
 
-def test_ripple_and_testpin(tmp_path, monkeypatch, capsys):
-    write(tmp_path, "ripple.dat", "0 4.02e-6 4e-6\n1e-7 3.975e-6 4e-6\n")
+def test_ripple_worst_of_both_memories(tmp_path, monkeypatch, capsys):
+    rows = [
+        "# memory iin_a offset_s held_with_ripple held_quiet",
+        "1 -1e-6 1.5e-9 3.02e-6 3e-6",
+        "2 -1e-6 1.5e-9 1.975e-6 2e-6",
+        "1 9e-6 5.15e-8 13.011e-6 13e-6",
+        "2 9e-6 5.15e-8 14.004e-6 14e-6",
+    ]
+    write(tmp_path, "ripple.dat", "\n".join(rows) + "\n")
     status, output = run(monkeypatch, tmp_path, "ripple", capsys)
-    assert figures(output.out)["shift_na"] == pytest.approx(25)
+    assert status == 0
+    values = figures(output.out)
+    assert values["shift_na"] == pytest.approx(25)
+    assert values["shift_input_na"] == pytest.approx(20)
+    assert values["shift_residue_na"] == pytest.approx(25)
+    # the worst moves to the input memory when its shift is the larger
+    rows[1] = "1 -1e-6 1.5e-9 2.96e-6 3e-6"
+    write(tmp_path, "ripple.dat", "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    values = figures(output.out)
+    assert values["shift_na"] == pytest.approx(40)
+    assert values["shift_input_na"] == pytest.approx(40)
+
+
+def test_ripple_needs_both_memories(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "ripple.dat", "1 -1e-6 1.5e-9 3.02e-6 3e-6\n1 9e-6 1.5e-9 13e-6 13e-6\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert status == 1
+    assert "residue memory" in output.err
+    write(tmp_path, "ripple.dat", "0 4.02e-6 4e-6\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert status == 1
+    assert "columns" in output.err
+
+
+def test_testpin(tmp_path, monkeypatch, capsys):
     write(tmp_path, "testpin.dat", "1e-6 1.015e-6\n7e-6 7.07e-6\n")
     status, output = run(monkeypatch, tmp_path, "testpin", capsys)
     assert figures(output.out)["error_pct"] == pytest.approx(1.5)
