@@ -28,17 +28,24 @@ xco4 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=
 xrp dref IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 2 uA
 xrr dref VSS VSS rppd w=0.5u l=290u $ 150 kohm, 0.3 V, a resistor because a gate-source voltage spreads too far over the corners
 xat at IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 2 uA tail
-xa1 ad dref at VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ wide for gm at 1 uA
-xa2 TCN ai at VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ matches xa1
+xa1 ad dref at well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ wide for gm at 1 uA
+xa2 TCN ai at well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ matches xa1
 xa3 ad ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load, small so its pole stays above the loop's unity gain
 xa4 TCN ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load
 xka TCN VSS cap_cmim w=8u l=8u $ sets the loop's unity gain near 20 MHz, under the mirror pole
 xbt bt IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ copy of the input amplifier
-xb1 bd dref bt VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
-xb2 TCO ao bt VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
+xb1 bd dref bt well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
+xb2 TCO ao bt well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
 xb3 bd bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copy of the input amplifier
 xb4 TCO bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copy of the input amplifier
 xkb TCO VSS cap_cmim w=8u l=8u $ copy of the input amplifier
+
+* amplifier wells on a filtered supply
+* The pairs' wells sit on VDDA through a 0.5 us filter, so that a supply edge reaches neither their
+* sources through the junctions nor their thresholds. Wells tied to the tails would cost 70 mV of
+* output range and leave the output pair in triode at ss_cold and 14 uA.
+xrw VDDA well VSS rppd w=0.5u l=1900u b=0 $ 1 Mohm, no current
+xkw well VSS cap_cmim w=18u l=18u $ 0.5 pF
 
 * half-scale copies for the comparators
 xmql aql HIN sql VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit, half the held current

@@ -8,3 +8,8 @@ sim at the corner that the note names. The doubler and comparator figures also c
 the stage that are not committed (a held-current source into the doubler, the comparators as its loads, and
 the residue taken by a diode-connected memory), and the whole-circuit figures from the convert and adc16
 benches with the circuit as it stood then.
+
+.. toctree::
+   :glob:
+
+   *
