@@ -32,13 +32,14 @@ xa1 ad dref at well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17
 xa2 TCN ai at well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ matches xa1
 xa3 ad ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load, small so its pole stays above the loop's unity gain
 xa4 TCN ad VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror load
-xka TCN VSS cap_cmim w=8u l=8u $ sets the loop's unity gain near 20 MHz, under the mirror pole
+xka TCN VSS cap_cmim w=10u l=10u $ 0.15 pF, puts the unity gain near 10 MHz for 65 degrees of margin
+xrd dref drefo VSS rppd w=0.5u l=19u $ 10 kohm, no current, lets the loop-gain testbench drive each reference gate alone
 xbt bt IBP VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ copy of the input amplifier
-xb1 bd dref bt well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
+xb1 bd drefo bt well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
 xb2 TCO ao bt well sg13_lv_pmos w=8u l=2u ng=2 as=1.74p ad=1.74p ps=17.2u pd=17.2u $ copy of the input amplifier
 xb3 bd bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copy of the input amplifier
 xb4 TCO bd VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copy of the input amplifier
-xkb TCO VSS cap_cmim w=8u l=8u $ copy of the input amplifier
+xkb TCO VSS cap_cmim w=10u l=10u $ copy of the input amplifier
 
 * amplifier wells on a filtered supply
 * The pairs' wells sit on VDDA through a 0.5 us filter, so that a supply edge reaches neither their

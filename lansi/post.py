@@ -8,6 +8,12 @@ from . import measure
 from .datafile import DataError, read_table
 
 CONVERSIONS = 16
+DOUBLER_LOOPS = [
+    f"doubler_{load}_{loop}_{current}.dat"
+    for current in ("2u", "8u", "14u")
+    for load in ("joined", "replica")
+    for loop in ("input", "output")
+]
 
 
 def _folder():
@@ -54,6 +60,18 @@ def fvf(folder):
     return {"pm_deg": min(margins)}
 
 
+def doubler(folder):
+    margins = []
+    for name in DOUBLER_LOOPS:
+        path = folder / name
+        table = read_table(path, 3)
+        try:
+            margins.append(measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+        except ValueError as error:
+            raise DataError(f"{path}: {error}") from None
+    return {"pm_deg": min(margins)}
+
+
 def testpin(folder):
     table = read_table(folder / "testpin.dat", 2)
     return {"error_pct": measure.test_pin_error(table[:, 0], table[:, 1])}
@@ -86,6 +104,7 @@ BENCHES = {
     "cft": cft,
     "ripple": ripple,
     "fvf": fvf,
+    "doubler": doubler,
     "testpin": testpin,
     "adc16": adc16,
     "convert": convert,

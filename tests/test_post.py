@@ -100,6 +100,55 @@ def test_fvf_takes_the_smallest_margin(tmp_path, monkeypatch, capsys):
     assert 25 < figures(output.out)["pm_deg"] < 35
 
 
+def loop_text(second_pole):
+    frequency = np.logspace(3, 10, 1500)
+    s = 1j * frequency
+    gain = 1e3 / ((1 + s / 1e4) * (1 + s / second_pole))
+    return "\n".join(f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(frequency, gain)) + "\n"
+
+
+def write_doubler_loops(folder, weak=None, weak_pole=3e6):
+    for name in post.DOUBLER_LOOPS:
+        write(folder, name, loop_text(weak_pole if name == weak else 1e8))
+
+
+@pytest.mark.parametrize("weak", [post.DOUBLER_LOOPS[0], post.DOUBLER_LOOPS[-1]])
+def test_doubler_takes_the_worst_loop(tmp_path, monkeypatch, capsys, weak):
+    write_doubler_loops(tmp_path, weak)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 0
+    # a second pole at 3 MHz pulls the crossing to 5 MHz and leaves about 31 degrees
+    assert 28 < figures(output.out)["pm_deg"] < 34
+
+
+def test_doubler_margin_of_a_clean_loop(tmp_path, monkeypatch, capsys):
+    write_doubler_loops(tmp_path)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 0
+    # crossing near 10 MHz with the second pole at 100 MHz: 90 - 5.7 degrees
+    assert 82 < figures(output.out)["pm_deg"] < 86
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    ("1e3 1e3\n", "columns"),
+    ("1e3 -1e3 0\n1e10 -1e-3 0\n", "positive real"),
+    ("1e3 1e3 0\n1e4 nan 0\n", "non-finite"),
+])
+def test_doubler_rejects_a_bad_loop(tmp_path, monkeypatch, capsys, text, message):
+    write_doubler_loops(tmp_path)
+    path = tmp_path / post.DOUBLER_LOOPS[5]
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "missing"),
     ("", "empty"),
