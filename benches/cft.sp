@@ -17,7 +17,7 @@ xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
 * start the bias loop near its working point, without it the solver stalls on iref at ss_cold and in
 * some mismatch samples
-.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26
+.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
 
 * controller outputs, one sample and one hold a step
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)

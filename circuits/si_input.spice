@@ -26,7 +26,7 @@ xcwr DR VSS cparasitic c=5f
 * and a resistor above it that sets the drain-source voltage of the lower device
 xgt IB IBD VSS rppd w=0.5u l=58u b=0 $ 30 kohm, 0.12 v at 4 ua
 xgd IBD IBD GS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ copy of the path device
-xgr GS VSS VSS rppd w=0.5u l=115u b=0 $ 60 kohm, 0.24 v at 4 ua
+xgr GS VSS VSS rppd w=0.5u l=192u b=0 $ 100 kohm, 0.4 v at 4 ua, leaves the cascoded j sink saturated at the pin
 xgf IBD VCG VSS rppd w=0.5u l=950u b=0 $ 500 kohm
 xgc VCG VSS cap_cmim w=20u l=20u $ 0.6 pf to vss, 0.3 us
 xgf2 IB VCC VSS rppd w=0.5u l=950u b=0 $ 500 kohm
