@@ -14,8 +14,6 @@ xmic Y VFBC Z VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 xm4 VS Y VDDA VDDA sg13_lv_pmos w=8u l=0.4u ng=2 as=1.2p ad=2.4p ps=9.2u pd=16.6u $ low drop at 23 ua, gate low enough for the follower
 xcc Y VS cap_cmim w=6u l=6u $ miller, phase margin
 xcy Y VDDA cap_cmim w=8u l=8u $ holds the gate-source voltage of m4 across supply edges
-xcwy Y VSS cparasitic c=2f
-xcws VS VSS cparasitic c=5f
 
 * sampling switch s1, bootstrapped from d
 xs1 G GA D VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum charge
@@ -50,6 +48,5 @@ xh1 D HLD HIN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xh2 D HLDB HIN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pmos half of the gate
 xj1 D JN RES VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ as the hold gate
 xj2 D JNB RES VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ as the hold gate
-xcwd D VSS cparasitic c=5f
 
 .ends si_memory
