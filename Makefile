@@ -62,7 +62,7 @@ pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
-signoff: setup rtl
+signoff: setup rtl core
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -75,7 +75,19 @@ testmode: setup rtl
 	  signoff sim benches/make.toml testmode --corner tt --at iin=$$current || exit 1; \
 	done 2>&1 | tee build/testmode.log
 
-core lvs model logic:
+core:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/si_memory.py
+
+# the memory benches of signoff/lansi.toml simulate the extracted cell only through its layout key
+lvs: setup rtl core
+	signoff run signoff/si_memory.toml
+	@grep -q 'build/layout/si_memory.gds' signoff/lansi.toml || \
+	  { echo "make lvs: signoff/lansi.toml has no layout key for si_memory, so its benches would simulate the schematic" >&2; exit 1; }
+	set -o pipefail; for bench in hold cft ripple fvf; do \
+	  signoff sim signoff/lansi.toml $$bench --corner tt --out build/lvs/$$bench || exit 1; \
+	done 2>&1 | tee build/lvs.log
+
+model logic:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -8,3 +8,12 @@ sim at the corner that the note names. The doubler and comparator figures also c
 the stage that are not committed (a held-current source into the doubler, the comparators as its loads, and
 the residue taken by a diode-connected memory), and the whole-circuit figures from the convert and adc16
 benches with the circuit as it stood then.
+
+The drawn SI memory has its own notes, with figures from the extracted layout:
+
+.. toctree::
+   :maxdepth: 1
+
+   memory_layout_first_drc
+   memory_layout_mim_plate
+   memory_layout_gate_coupling
