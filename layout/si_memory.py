@@ -224,12 +224,12 @@ link(switch, -6.0, PA_LANE, PA_TOP)
 plate.top(-10.6, TA_LANE)
 plate.bottom(-15.6, BA_LANE)
 
-# The held gate leaves the drain of s1 by a via on the diffusion and turns away from D at
-# once, since every bit of its coupling to D moves the held current with the input.
-landing(switch, strips[5], ROW + 0.15)
-rect(switch, "Metal1", strips[5] - 0.105, ROW, strips[5] + 0.25, ROW + 0.3)
-rect(switch, "Metal2", strips[5] - 0.15, ROW + 0.05, 0.45, ROW + 0.25)
-link(switch, 0.3, ROW + 0.15, G_TOP)
+# The held gate leaves the drain of s1 on Metal1, away from D, and rises beside the chain,
+# since every bit of its coupling to D moves the held current with the input.
+G_EXIT = 0.6
+rect(switch, "Metal1", strips[5] - 0.08, ROW, G_EXIT + 0.2, ROW + 0.3)
+stack(switch, G_EXIT, ROW + 0.15, 1, 3)
+link(switch, G_EXIT, ROW + 0.15, G_TOP)
 
 
 # top cell
@@ -310,8 +310,8 @@ lane(top, D_LANE, A - SWITCH - 0.91, mc.strips[3])
 
 # The held gates run on the highest lane, so that no gate line of the routing gates or the
 # follower crosses one of them and not the other.
-lane(top, G_TOP, A - SWITCH + 0.3, mm.gates[0])
-lane(top, G_TOP, A + SWITCH - 0.3, m3.gates[0])
+lane(top, G_TOP, A - SWITCH + G_EXIT, mm.gates[0])
+lane(top, G_TOP, A + SWITCH - G_EXIT, m3.gates[0])
 
 # follower feedback M4 and the cascoded sink
 # the tap sits well inside, since the deck grows a buried layer under wide wells

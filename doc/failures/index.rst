@@ -17,3 +17,4 @@ The drawn SI memory has its own notes, with figures from the extracted layout:
    memory_layout_first_drc
    memory_layout_mim_plate
    memory_layout_gate_coupling
+   hold_bench_filter_start

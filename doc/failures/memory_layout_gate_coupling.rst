@@ -21,16 +21,20 @@ With the other changes below already made, taking out only the 0.15 fF between D
 hand-run figure at ss_cold from 33.2 nA to 26.3 nA.
 
 The plate capacitor now sits at the outer end of the switch cell.
-G leaves the drain of s1 by a via on the diffusion and turns away from D at once, which leaves
-0.063 fF between them.
+G leaves the drain of s1 on Metal1 away from D and rises beside the chain, which leaves 0.048 fF
+between them, most of it between the two diffusion strips of s1 itself.
 The switch cells were moved 4 um further from the axis, so that the gate lines of the follower
 sink no longer pass within 2 um of s2, and the wires from the follower to its capacitors and from
 s2 to the reference filter run under the supply rails instead of across s2.
-The extracted cell now gives 10.5 nA at tt, 29.1 nA at ss_cold and 5.1 nA at ff_hot against the
-specification's 30 nA.
+The extracted cell now gives 9.8 nA at tt, 28.3 nA at ss_cold and 4.5 nA at ff_hot against the
+specification's 30 nA (``signoff run signoff/si_memory.toml``, extracted).
 
-What remains above the schematic comes from the capacitance of D itself (6.3 fF extracted, no part
-larger than the 1.75 fF to the cascode source X).
-With all of it taken out the hand-run figure at ss_cold was 25.7 nA.
-The margin at ss_cold is therefore below 1 nA and must be checked again after every change of the
-memory or its layout.
+That ss_cold figure depends on the start of the bias filters (see the note on that start).
+With Vref and VCP started at their settled values in a hand-run copy of the deck, the extracted
+cell gives 31.8 nA at ss_cold and the schematic without wire loads 28.3 nA, so the row is still
+missed there by 1.8 nA.
+What remains above the schematic comes from the 0.048 fF between D and G, worth about 2 nA at
+ss_cold in a hand-run copy, and from the capacitance of D itself (6.3 fF extracted, no part larger
+than the 1.75 fF to the cascode source X), worth about 3 nA.
+Any drawn s1 couples its two diffusion strips, so the memory needs more margin at ss_cold than the
+schematic leaves.
