@@ -149,8 +149,8 @@ def label(cell, name, x, y):
     cell.shapes(LAYER["Metal2.pin"]).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
 
 
-# bootstrapped switch with its plate capacitor, drawn for s1 with the axis to the right;
-# the reference switch s2 is the same cell mirrored about the axis
+# The bootstrapped switch and its plate capacitor are drawn once, for s1 with the axis to the
+# right. The reference switch s2 is the same cell mirrored about the axis, so both see the same wiring.
 switch = layout.create_cell("si_memory_switch")
 BA_LANE, D_LANE, GA_LANE, TA_LANE, PA_LANE, VDDA_LANE, VSS_LANE = BOTTOM[:7]
 GA_TOP, PA_TOP, SMPB_TOP, SMP_TOP, VDDA_TOP = TOP[:5]
@@ -314,7 +314,7 @@ lane(top, G_TOP, A - SWITCH + G_EXIT, mm.gates[0])
 lane(top, G_TOP, A + SWITCH - G_EXIT, m3.gates[0])
 
 # follower feedback M4 and the cascoded sink
-# the tap sits well inside, since the deck grows a buried layer under wide wells
+# The tap sits well inside the well, because the deck grows a buried layer under wide wells.
 m4 = Mos(top, "pmos", 8.0, 0.4, 2, A + 10.8)
 ntap_follower = tap(top, "ntap1", A + 13.6, ROW + 1.3)
 rect(top, "NWell", A + 10.45, ROW - 0.5, A + 15.9, ROW + 4.5)

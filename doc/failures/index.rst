@@ -17,4 +17,5 @@ The drawn SI memory has its own notes, with figures from the extracted layout:
    memory_layout_first_drc
    memory_layout_mim_plate
    memory_layout_gate_coupling
+   memory_layout_feedthrough
    hold_bench_filter_start
