@@ -37,7 +37,7 @@ def place(cell, pcell, x, y, transform=pya.DTrans.R0):
 
 # cell row and routing channels
 ROW = 9.0
-BOTTOM = [7.8 - 0.5 * k for k in range(10)]
+BOTTOM = [7.8 - 0.5 * k for k in range(11)]
 TOP = [16.3 + 0.5 * k for k in range(11)]
 CAP = 24.6
 RESISTOR = 2.0
@@ -249,8 +249,8 @@ VS_LANE = BOTTOM[2]
 HIN_LANE, RES_LANE = BOTTOM[3], BOTTOM[4]
 
 # Wires to the follower's capacitors and the reference filter run under the rails, so that
-# they pass s2 shielded and leave s1 and s2 the same surroundings.
-VS_UNDER, Y_UNDER, VR_UNDER = BOTTOM[7:10]
+# they pass s2 shielded and leave s1 and s2 the same surroundings. A VSS lane keeps VR off Y.
+VS_UNDER, Y_UNDER, SHIELD, VR_UNDER = BOTTOM[7:11]
 
 # memory Mm and follower M3 between dummies, cascodes outside, one well on VS
 dummy_left = Mos(top, "pmos", 3.0, 0.3, 1, A - 2.86)
@@ -374,6 +374,9 @@ cy.top(A + 62.6, Y_UNDER)
 lane(top, VS_UNDER, A + 13.0, A + 50.2)
 lane(top, Y_UNDER, A + 14.0, A + 62.6)
 lane(top, VR_UNDER, VR_LINK, VR_X)
+lane(top, SHIELD, VR_LINK - 0.6, VR_X + 1.1)
+for x in (VR_LINK - 0.6, A + 40.6):
+    link(top, x, VSS_LANE, SHIELD)
 
 # global lanes and rails
 lane(top, SMPB_TOP, A - SWITCH - 1.93, A + SWITCH + 1.93)
