@@ -132,7 +132,7 @@ class Cap:
 
     def top(self, x, lane):
         cell, y = self.cell, self.y
-        rect(cell, "TopMetal1", x - 0.82, y - 2.6, x + 0.82, y + 1.0)
+        rect(cell, "TopMetal1", x - 0.82, y - 2.6, x + 0.82, y + self.side - 0.37)
         rect(cell, "Metal5", x - 0.5, y - 2.3, x + 0.5, y - 1.3)
         square(cell, "TopVia1", x, y - 1.8, 0.42)
         stack(cell, x, y - 1.8, 3, 5)
@@ -287,24 +287,26 @@ lane(top, Y3_LANE, m3.strips[1], m3c.strips[4])
 lane(top, VCP_TOP, mc.strips[2], m3c.strips[2])
 
 # routing gates of the held node D to HIN and RES
-h1 = Mos(top, "nmos", 2.0, 0.13, 1, A - 16.6)
-j1 = Mos(top, "nmos", 2.0, 0.13, 1, A - 16.09)
-h2 = Mos(top, "pmos", 2.0, 0.13, 1, A - 12.1)
+h1 = Mos(top, "nmos", 2.0, 0.13, 1, A - 19.6)
+j1 = Mos(top, "nmos", 2.0, 0.13, 1, A - 19.09)
+h2 = Mos(top, "pmos", 2.0, 0.13, 1, A - 13.8)
 j2 = Mos(top, "pmos", 2.0, 0.13, 1, A - 11.59)
-ntap_route = tap(top, "ntap1", A - 14.2)
-rect(top, "NWell", A - 14.6, ROW - 0.5, A - 10.45, ROW + 2.5)
-down(top, ntap_route, ROW + 0.1, VDDA_LANE)
-for first, second, hold_gate, join_gate in ((h1, j1, HLD_TOP, JN_TOP), (h2, j2, HLDB_TOP, JNB_TOP)):
-    pad = gate_contact(first)
-    gate_contact(second)
-    up(top, first.gates[0], pad, hold_gate)
-    up(top, second.gates[0], pad, join_gate)
-    lane(top, hold_gate, first.gates[0] - 0.8, first.gates[0])
-    lane(top, join_gate, second.gates[0] - 0.8, second.gates[0])
-    down(top, first.strips[0], ROW, HIN_LANE)
-    down(top, first.strips[1], ROW, D_LANE)
-    down(top, second.strips[1], ROW, RES_LANE)
-lane(top, HIN_LANE, h1.strips[0], h2.strips[0])
+ntap_route = tap(top, "ntap1", A - 16.2, ROW + 0.9)
+rect(top, "NWell", A - 17.6, ROW - 0.5, A - 10.45, ROW + 3.5)
+down(top, ntap_route, ROW + 1.0, VDDA_LANE)
+gate_x = {}
+for name, device, gate_lane in (("HLD", h1, HLD_TOP), ("JN", j1, JN_TOP), ("HLDB", h2, HLDB_TOP), ("JNB", j2, JNB_TOP)):
+    pad = gate_contact(device)
+    x = gate_x[name] = device.strips[1] if len(device.gates) > 1 else device.gates[0]
+    up(top, x, pad, gate_lane)
+    lane(top, gate_lane, x - 0.8, x)
+for strip in [h1.strips[0]] + h2.strips[1::2]:
+    down(top, strip, ROW, HIN_LANE)
+for strip in [h1.strips[1], j2.strips[0]] + h2.strips[0::2]:
+    down(top, strip, ROW, D_LANE)
+for strip in (j1.strips[1], j2.strips[1]):
+    down(top, strip, ROW, RES_LANE)
+lane(top, HIN_LANE, h1.strips[0], h2.strips[1])
 lane(top, RES_LANE, j1.strips[1], j2.strips[1])
 lane(top, D_LANE, A - SWITCH - 0.91, mc.strips[3])
 
@@ -346,7 +348,7 @@ VR_LINK = A + 22.0
 lane(top, VR_LANE, VR_LINK, A + SWITCH + 0.91)
 link(top, VR_LINK, VR_LANE, VR_UNDER)
 resistor = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": um(FILTER), "b": "0"})
-VR_X = A + 45.9
+VR_X = A + 45.4
 place(top, resistor, VR_X - 0.28, RESISTOR, pya.DTrans.R90)
 VREF_X = VR_X - 0.56 - FILTER
 landing(top, VR_X, RESISTOR + 0.25)
@@ -354,12 +356,12 @@ stack(top, VR_X, RESISTOR + 0.25, 1, 3)
 landing(top, VREF_X, RESISTOR + 0.25)
 rect(top, "Metal2", VREF_X - 0.3, RESISTOR - 0.05, VREF_X + 0.3, RESISTOR + 0.55)
 
-# capacitors: gates, reference, miller and follower hold
+# capacitors: the gate pair about the axis, then the reference and the follower beyond s2
 cg = Cap(top, 14.0, A - 15.2)
 cr = Cap(top, 14.0, A + 1.2)
 cv = Cap(top, 4.6, A + 42.6)
-cc = Cap(top, 6.0, A + 49.6)
-cy = Cap(top, 8.0, A + 58.0)
+cc = Cap(top, 6.0, A + 53.4)
+cy = Cap(top, 8.0, A + 61.8)
 cg.top(A - 8.2, G_TOP)
 cg.bottom(A - 12.0, VSS_TOP)
 cr.top(A + 8.2, G_TOP)
@@ -367,12 +369,12 @@ cr.bottom(A + 12.0, VSS_TOP)
 cv.top(VR_X, RESISTOR + 0.25)
 square(top, "Via2", VR_X, VR_UNDER, 0.19)
 cv.bottom(A + 43.2, VSS_TOP)
-cc.bottom(A + 50.2, VS_UNDER)
-cc.top(A + 53.6, Y_UNDER)
-cy.bottom(A + 58.6, VDDA_TOP)
-cy.top(A + 62.6, Y_UNDER)
-lane(top, VS_UNDER, A + 13.0, A + 50.2)
-lane(top, Y_UNDER, A + 14.0, A + 62.6)
+cc.bottom(A + 54.0, VS_UNDER)
+cc.top(A + 57.4, Y_UNDER)
+cy.bottom(A + 62.4, VDDA_TOP)
+cy.top(A + 66.4, Y_UNDER)
+lane(top, VS_UNDER, A + 13.0, A + 54.0)
+lane(top, Y_UNDER, A + 14.0, A + 66.4)
 lane(top, VR_UNDER, VR_LINK, VR_X)
 lane(top, SHIELD, VR_LINK - 0.6, VR_X + 1.1)
 for x in (VR_LINK - 0.6, A + 40.6):
@@ -381,7 +383,7 @@ for x in (VR_LINK - 0.6, A + 40.6):
 # global lanes and rails
 lane(top, SMPB_TOP, A - SWITCH - 1.93, A + SWITCH + 1.93)
 lane(top, SMP_TOP, A - SWITCH - 13.6, A + SWITCH + 13.6)
-lane(top, VDDA_TOP, A - 41.2, A + 58.6)
+lane(top, VDDA_TOP, A - 41.2, A + 62.4)
 lane(top, VSS_TOP, A - 41.7, A + 43.2)
 lane(top, VDDA_LANE, A - 41.2, A + 41.2)
 lane(top, VSS_LANE, A - 41.7, A + 41.7)
@@ -395,9 +397,9 @@ for name, x, y in (
     ("VDDA", A - 30.0, VDDA_LANE), ("VSS", A - 30.0, VSS_LANE), ("D", A - 12.0, D_LANE),
     ("HIN", A - 14.0, HIN_LANE), ("RES", A - 13.0, RES_LANE), ("VREF", VREF_X, RESISTOR + 0.25),
     ("VCP", A, VCP_TOP), ("VFB", mi.gates[0] + 0.4, VFB_TOP), ("VFBC", mic.gates[0] + 0.4, VFBC_TOP),
-    ("SMP", A, SMP_TOP), ("SMPB", A, SMPB_TOP), ("HLD", h1.gates[0] - 0.4, HLD_TOP),
-    ("HLDB", h2.gates[0] - 0.4, HLDB_TOP), ("JN", j1.gates[0] - 0.4, JN_TOP),
-    ("JNB", j2.gates[0] - 0.4, JNB_TOP),
+    ("SMP", A, SMP_TOP), ("SMPB", A, SMPB_TOP), ("HLD", gate_x["HLD"] - 0.4, HLD_TOP),
+    ("HLDB", gate_x["HLDB"] - 0.4, HLDB_TOP), ("JN", gate_x["JN"] - 0.4, JN_TOP),
+    ("JNB", gate_x["JNB"] - 0.4, JNB_TOP),
 ):
     label(top, name, x, y)
 
@@ -413,4 +415,5 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 2400, 520)
+box = top.dbbox()
+view.save_image(PNG, 2400, int(2400 * box.height() / box.width()) + 60)

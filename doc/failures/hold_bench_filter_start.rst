@@ -14,6 +14,9 @@ With both nodes started near their settled values (``.ic v(vref)=0.447 v(vcp)=0.
 hand-run copy of the deck), both orders gave 32.6 nA, and the schematic without wire loads gave
 28.3 nA.
 
+A later netlist of the same circuit, with the routing gates and capacitors moved, did not reach an
+operating point at ss_cold at all ("timestep too small"), so the row had no value there.
+
 No fix is made in the testbench yet.
 It needs a start that does not depend on the solver, for example initial conditions on the filter
 nodes taken from a settled run, or a longer run before the first step.

@@ -35,3 +35,4 @@ The outer node of s2, the filter resistor and cv, was sized against the schemati
 s2 no longer injects the same charge into GR.
 No fix is made in the layout.
 The outer node of s2 must be sized again against the extracted D node.
+The final layout of this revision gives 58.4 % at tt in the same run (32.6 nA against 78.4 nA).

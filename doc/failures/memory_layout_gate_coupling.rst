@@ -25,14 +25,15 @@ G leaves the drain of s1 on Metal1 away from D and rises beside the chain, which
 between them, most of it between the two diffusion strips of s1 itself.
 The switch cells were moved 4 um further from the axis, so that the gate lines of the follower
 sink no longer pass within 2 um of s2, and the wires from the follower to its capacitors and from
-s2 to the reference filter run under the supply rails instead of across s2.
-The extracted cell now gives 9.8 nA at tt, 28.3 nA at ss_cold and 4.5 nA at ff_hot against the
-specification's 30 nA (``signoff run signoff/si_memory.toml``, extracted).
-
-That ss_cold figure depends on the start of the bias filters (see the note on that start).
+s2 to the reference filter run under the supply rails instead of across s2, with a VSS lane
+between the VR and Y wires.
+The extracted cell now gives 10.4 nA at tt and 4.8 nA at ff_hot against the specification's 30 nA
+(``signoff run signoff/si_memory.toml``, extracted).
+At ss_cold the figure depends on the start of the bias filters, and in the current netlist the
+operating point fails altogether (see the note on that start).
 With Vref and VCP started at their settled values in a hand-run copy of the deck, the extracted
-cell gives 31.8 nA at ss_cold and the schematic without wire loads 28.3 nA, so the row is still
-missed there by 1.8 nA.
+cell gives 32.3 nA at ss_cold and the schematic without wire loads 28.3 nA, so the row is missed
+there by 2.3 nA.
 What remains above the schematic comes from the 0.048 fF between D and G, worth about 2 nA at
 ss_cold in a hand-run copy, and from the capacitance of D itself (6.3 fF extracted, no part larger
 than the 1.75 fF to the cascode source X), worth about 3 nA.

@@ -8,4 +8,5 @@ The kit's cmim PCell insets its TopMetal1 plate by 0.41 um at 4.6 um and by 0.48
 only 0.22 um from 8 um upwards.
 The TopMetal1 tab that the layout script draws to each top plate ended 0.3 um inside the MIM, so it
 reached the plate of the larger capacitors only.
-The tab now runs 1 um into the capacitor.
+The tab now runs over the whole height of the plate, which also keeps the 1.26 um plate of a 2 um
+capacitor from standing alone under the TopMetal1 minimum width.
