@@ -8,6 +8,12 @@ from . import measure
 from .datafile import DataError, read_table
 
 CONVERSIONS = 16
+DOUBLER_LOOPS = [
+    f"doubler_{load}_{loop}_{current}.dat"
+    for current in ("2u", "8u", "14u")
+    for load in ("joined", "replica")
+    for loop in ("input", "output")
+]
 
 
 def _folder():
@@ -36,8 +42,17 @@ def cft(folder):
 
 
 def ripple(folder):
-    table = read_table(folder / "ripple.dat", 3)
-    return {"shift_na": 1e9 * measure.ripple_shift(table[:, 1], table[:, 2])}
+    path = folder / "ripple.dat"
+    table = read_table(path, 5)
+    memory = table[:, 0]
+    if sorted(set(memory.tolist())) != [1.0, 2.0]:
+        raise DataError(f"{path}: expected rows of the input memory (1) and the residue memory (2)")
+    held, quiet = table[:, 3], table[:, 4]
+    figures = {"shift_na": 1e9 * measure.ripple_shift(held, quiet)}
+    for number, name in ((1.0, "input"), (2.0, "residue")):
+        rows = memory == number
+        figures[f"shift_{name}_na"] = 1e9 * measure.ripple_shift(held[rows], quiet[rows])
+    return figures
 
 
 def fvf(folder):
@@ -46,6 +61,18 @@ def fvf(folder):
         raise DataError(f"{folder}/fvf_*.dat: missing")
     margins = []
     for path in paths:
+        table = read_table(path, 3)
+        try:
+            margins.append(measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+        except ValueError as error:
+            raise DataError(f"{path}: {error}") from None
+    return {"pm_deg": min(margins)}
+
+
+def doubler(folder):
+    margins = []
+    for name in DOUBLER_LOOPS:
+        path = folder / name
         table = read_table(path, 3)
         try:
             margins.append(measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
@@ -86,6 +113,7 @@ BENCHES = {
     "cft": cft,
     "ripple": ripple,
     "fvf": fvf,
+    "doubler": doubler,
     "testpin": testpin,
     "adc16": adc16,
     "convert": convert,

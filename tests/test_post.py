@@ -78,10 +78,42 @@ def test_cft_needs_both_flags(tmp_path, monkeypatch, capsys):
     assert "flagged" in output.err
 
 
-def test_ripple_and_testpin(tmp_path, monkeypatch, capsys):
-    write(tmp_path, "ripple.dat", "0 4.02e-6 4e-6\n1e-7 3.975e-6 4e-6\n")
+def test_ripple_worst_of_both_memories(tmp_path, monkeypatch, capsys):
+    rows = [
+        "# memory iin_a offset_s held_with_ripple held_quiet",
+        "1 -1e-6 1.5e-9 3.02e-6 3e-6",
+        "2 -1e-6 1.5e-9 1.975e-6 2e-6",
+        "1 9e-6 5.15e-8 13.011e-6 13e-6",
+        "2 9e-6 5.15e-8 14.004e-6 14e-6",
+    ]
+    write(tmp_path, "ripple.dat", "\n".join(rows) + "\n")
     status, output = run(monkeypatch, tmp_path, "ripple", capsys)
-    assert figures(output.out)["shift_na"] == pytest.approx(25)
+    assert status == 0
+    values = figures(output.out)
+    assert values["shift_na"] == pytest.approx(25)
+    assert values["shift_input_na"] == pytest.approx(20)
+    assert values["shift_residue_na"] == pytest.approx(25)
+    # the worst moves to the input memory when its shift is the larger
+    rows[1] = "1 -1e-6 1.5e-9 2.96e-6 3e-6"
+    write(tmp_path, "ripple.dat", "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    values = figures(output.out)
+    assert values["shift_na"] == pytest.approx(40)
+    assert values["shift_input_na"] == pytest.approx(40)
+
+
+def test_ripple_needs_both_memories(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "ripple.dat", "1 -1e-6 1.5e-9 3.02e-6 3e-6\n1 9e-6 1.5e-9 13e-6 13e-6\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert status == 1
+    assert "residue memory" in output.err
+    write(tmp_path, "ripple.dat", "0 4.02e-6 4e-6\n")
+    status, output = run(monkeypatch, tmp_path, "ripple", capsys)
+    assert status == 1
+    assert "columns" in output.err
+
+
+def test_testpin(tmp_path, monkeypatch, capsys):
     write(tmp_path, "testpin.dat", "1e-6 1.015e-6\n7e-6 7.07e-6\n")
     status, output = run(monkeypatch, tmp_path, "testpin", capsys)
     assert figures(output.out)["error_pct"] == pytest.approx(1.5)
@@ -98,6 +130,55 @@ def test_fvf_takes_the_smallest_margin(tmp_path, monkeypatch, capsys):
     assert status == 0
     # the lower second pole gives the smaller margin
     assert 25 < figures(output.out)["pm_deg"] < 35
+
+
+def loop_text(second_pole):
+    frequency = np.logspace(3, 10, 1500)
+    s = 1j * frequency
+    gain = 1e3 / ((1 + s / 1e4) * (1 + s / second_pole))
+    return "\n".join(f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(frequency, gain)) + "\n"
+
+
+def write_doubler_loops(folder, weak=None, weak_pole=3e6):
+    for name in post.DOUBLER_LOOPS:
+        write(folder, name, loop_text(weak_pole if name == weak else 1e8))
+
+
+@pytest.mark.parametrize("weak", [post.DOUBLER_LOOPS[0], post.DOUBLER_LOOPS[-1]])
+def test_doubler_takes_the_worst_loop(tmp_path, monkeypatch, capsys, weak):
+    write_doubler_loops(tmp_path, weak)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 0
+    # a second pole at 3 MHz pulls the crossing to 5 MHz and leaves about 31 degrees
+    assert 28 < figures(output.out)["pm_deg"] < 34
+
+
+def test_doubler_margin_of_a_clean_loop(tmp_path, monkeypatch, capsys):
+    write_doubler_loops(tmp_path)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 0
+    # crossing near 10 MHz with the second pole at 100 MHz: 90 - 5.7 degrees
+    assert 82 < figures(output.out)["pm_deg"] < 86
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    ("1e3 1e3\n", "columns"),
+    ("1e3 -1e3 0\n1e10 -1e-3 0\n", "positive real"),
+    ("1e3 1e3 0\n1e4 nan 0\n", "non-finite"),
+])
+def test_doubler_rejects_a_bad_loop(tmp_path, monkeypatch, capsys, text, message):
+    write_doubler_loops(tmp_path)
+    path = tmp_path / post.DOUBLER_LOOPS[5]
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
 
 
 @pytest.mark.parametrize("text, message", [

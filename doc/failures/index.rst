@@ -8,14 +8,10 @@ sim at the corner that the note names. The doubler and comparator figures also c
 the stage that are not committed (a held-current source into the doubler, the comparators as its loads, and
 the residue taken by a diode-connected memory), and the whole-circuit figures from the convert and adc16
 benches with the circuit as it stood then.
-
-The drawn SI memory has its own notes, with figures from the extracted layout:
+The supply-ripple attempts also split the supply in copies of the ripple testbench that are not
+committed, with one group of blocks on a second, quiet source of the same voltage.
 
 .. toctree::
-   :maxdepth: 1
+   :glob:
 
-   memory_layout_first_drc
-   memory_layout_mim_plate
-   memory_layout_gate_coupling
-   memory_layout_feedthrough
-   hold_bench_filter_start
+   *
