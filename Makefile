@@ -5,20 +5,24 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := hold cft ripple fvf testpin adc16
+BENCHES := hold cft ripple fvf doubler testpin adc16
+CROSSING_BENCHES := fvf hold doubler testpin convert
+CROSSINGS := ss_cold_hv ff_hot_lv tt_passives_wcs tt_passives_bcs
 IIN ?=
 
 export TMPDIR ?= /tmp
 # post scripts run as python3 from the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help setup rtl typ corners mc check test pending signoff core lvs model logic testmode clean
+.PHONY: help setup rtl typ corners mc crossings check test pending signoff core lvs model logic testmode clean
 
 help:
 	@echo "make typ IIN=3.2u   convert one input current at the typical corner (schematic)"
 	@echo "make check          build from source, run the tests and every sign-off configuration"
 	@echo "make corners        run the transistor benches at tt, ss_cold and ff_hot"
 	@echo "make mc             run the transistor benches over the fixed-seed mismatch samples"
+	@echo "make crossings      run the shortest bench of each block at the range crossings"
+	@echo "make core, make lvs draw si_memory; DRC, LVS, extraction and the memory benches on it"
 	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA"
 
 # python environment
@@ -37,18 +41,27 @@ build/lansi_ctrl: rtl/lansi_ctrl.sv
 
 rtl: build/lansi_ctrl
 
-typ: setup rtl
+typ: setup rtl core
 	@$(PY) -m lansi.typ '$(IIN)'
 
-corners: setup rtl
+corners: setup rtl core
 	set -o pipefail; for bench in $(BENCHES); do \
 	  signoff sim signoff/lansi.toml $$bench || exit 1; \
 	done 2>&1 | tee build/corners.log
 
-mc: setup rtl
+mc: setup rtl core
 	set -o pipefail; for bench in hold cft testpin; do \
 	  signoff sim signoff/lansi.toml $$bench --corner tt --samples 8 || exit 1; \
 	done 2>&1 | tee build/mc.log
+
+# the shortest bench of each block at the crossings of the specification's ranges
+crossings: setup rtl core
+	@mkdir -p build; set -o pipefail; (status=0; for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	      || { echo "make crossings: $$bench at $$corner did not run" >&2; status=1; }; \
+	  done; \
+	done; exit $$status) 2>&1 | tee build/crossings.log
 
 build/tb_lansi_ctrl: rtl/lansi_ctrl.sv tests/rtl/tb_lansi_ctrl.sv
 	mkdir -p build

@@ -32,7 +32,7 @@ xca TA BA cap_cmim w=8u l=8u $ bootstrap, ten times the gate load
 * s2 samples vref through a resistor and a small cap so that its outer node looks like d at the opening,
 * otherwise the filtered vref takes its share of the channel charge and s2 injects less than s1
 xrv VREF VR VSS rppd w=0.5u l=190u b=0 $ 100 kohm, much slower than the opening, settles in the sample phase
-xcv VR VDDA cap_cmim w=4.6u l=4.6u $ 31 ff, matches the charge split of s1 into the residue node
+xcv VR VDDA cap_cmim w=3.4u l=3.4u $ 17 ff, with about 8 ff of wiring and resistor on vr it matches the charge split of s1 into the residue node
 xs2 GR GB VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ copy of s1
 xb1 BB SMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum, plate discharge
 xb2 TB GB VDDA TB sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum, plate recharge

@@ -119,3 +119,54 @@ Second review
      - The controller testbench checks the discarded conversions and that neither memory samples in a
        freeze. A testpin case that starts with the bootstrap capacitors discharged is not built yet and
        is on the pending list.
+
+Supply rejection review
+-----------------------
+
+After the first circuit missed the supply-ripple row, the plan was revised to refer the memory side to
+VDDA, and the revision was reviewed in the same way. Its findings RV-1 to RV-5 are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 40 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - fatal
+     - In cycle 0 the photodiode's 2 pF sits on memory A's gate node, so a supply edge steps Mm's
+       gate-source voltage by about 43 mV, 3.5 uA at the opening.
+     - Memory A reaches the pin through a cascoded NMOS common-gate pair whose gates are filtered to
+       VSS, with the same pair on the replica path (si_input).
+     - ripple: memory A samples the pin through si_input with the 2 pF, 100 Mohm photodiode, edges swept
+       over the end of cycle 0, printed as ripple.shift_input_na. The row is still missed.
+   * - RV-2
+     - fatal
+     - The holding cascode's gate-drain overlap and drain junction land on HIN (about 0.7 fC an edge,
+       40 nA), which no listed measure touched.
+     - Not fixed structurally. The doubler's regulator pairs now sit in a well filtered from VDDA, which
+       cut the stage's share of the ripple from 245 nA to 26 nA. The holding cascode is unchanged.
+     - ripple at 2 to 3 uA and 13 to 14 uA, and the split runs with one group of blocks on a quiet
+       supply recorded in the notes on the second and third supply-ripple attempts.
+   * - RV-3
+     - serious
+     - The budget rows add up to more than the limit, and the measured S2 removal was 44 %.
+     - Three attempts are recorded with their figures, and the row stays on the pending list with its
+       best figure at each corner.
+     - ripple at low and high memory current, the notes on the three supply-ripple attempts.
+   * - RV-4
+     - serious
+     - 1 pF gate capacitors leave 3.4 time constants in the residue window at 2 uA.
+     - The gate capacitors stay at 0.3 pF.
+     - adc16 at 0.2 and 7.8 uA. The hold case that steps the residue from 14 to 2 uA and back and reads it
+       at 115 ns at ff_hot is not built.
+   * - RV-5
+     - serious
+     - With the memory referred to VDDA the hold stack moves with the square wave, so at ss_cold the
+       cascode margin shrinks to 14 mV in the low half of the ripple.
+     - The hold bench drives the memory over J + 0 to J + 8 uA at every corner and repeats 14 uA with
+       VDDA 25 mV low, printing both saturation margins there.
+     - hold: mm_margin_low_v and mc_margin_low_v at every corner.

@@ -359,7 +359,7 @@ rect(top, "Metal2", VREF_X - 0.3, RESISTOR - 0.05, VREF_X + 0.3, RESISTOR + 0.55
 # capacitors: the gate pair about the axis, then the reference and the follower beyond s2
 cg = Cap(top, 14.0, A - 15.2)
 cr = Cap(top, 14.0, A + 1.2)
-cv = Cap(top, 4.6, A + 42.6)
+cv = Cap(top, 3.4, A + 42.6)
 cc = Cap(top, 6.0, A + 53.4)
 cy = Cap(top, 8.0, A + 61.8)
 cs = Cap(top, 8.0, A + 72.2)
