@@ -24,7 +24,7 @@ vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
 * The bootstrap plates float in the operating point while a switch is on, so the memory starts
 * holding with both held gates set, and a first sample from 3 ns to 20 ns gives the follower its state.
-.param gric=0.5
+.param gric=0.6
 .ic v(xmem.g)=0.6 v(xmem.gr)={gric}
 vsa sas sai pulse(0 {vddd} 125n 1n 1n 124n {period})
 vsi sai 0 pwl(0 0 2n 0 3n {vddd} 20n {vddd} 21n 0)
@@ -80,7 +80,9 @@ rtie xmem.gr vref {rtie}
 
 .control
 * Vref's filter needs microseconds, so the follower gate starts at the reference that a first
-* operating point finds with the switches open.
+* operating point finds with the switches open. That first operating point starts GR at the
+* level of G: starting it 0.1 V away from the follower's own level left no solution in some
+* mismatch samples, and a plain operating point without the held-gate levels has none in others.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop

@@ -15,6 +15,14 @@ vbench vbench 0 {vddd}
 * macro
 xdut vdda vddd 0 iin iref itest clk samp_a samp_b hold_a hold_b conv0 test_en dig_lo dig_hi lansi
 
+* operating point: the bias loop and the doubler's amplifier well start near their working point, and
+* the held gates, which have no DC path while both memories hold at time zero, start at one level
+* inside their range that follows the supply (VDDA less 0.67 V; a fixed 0.6 V left no operating point
+* at ss with 1.26 V); the first sample sets them
+.nodeset v(iref)=0.45 v(xdut.vfb)=0.45 v(xdut.vfbc)=0.62 v(xdut.xbias.pb)=0.54 v(xdut.xbias.pc)=0.54 v(xdut.xbias.vpc)=0.26 v(xdut.xdoubler.well)={vdd}
+.param gic={vdd-0.67}
+.ic v(xdut.xmema.g)={gic} v(xdut.xmema.gr)={gic} v(xdut.xmemb.g)={gic} v(xdut.xmemb.gr)={gic}
+
 * photodiode, reference source and test pin
 ipd iin 0 {iin}
 cpd iin 0 2p

@@ -24,8 +24,10 @@ vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
 * The bootstrap plates float in the operating point while a switch is on, so the memory starts
 * holding with both held gates set, and a first sample from 3 ns to 20 ns gives the follower its state.
-.param gric=0.5
-.ic v(xmem.g)=0.6 v(xmem.gr)={gric}
+* Both held gates start at one level that follows the supply, VDDA less 0.64 V (0.50 V at ss_cold,
+* 0.62 V at 1.26 V); fixed starting levels left no operating point at one corner or another.
+.param gric={vdd-0.64}
+.ic v(xmem.g)={gric} v(xmem.gr)={gric}
 vsa sas sai pulse(0 {vddd} 125n 1n 1n 124n {period})
 vsi sai 0 pwl(0 0 2n 0 3n {vddd} 20n {vddd} 21n 0)
 rsa sas samp_a 1k

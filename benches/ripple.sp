@@ -27,8 +27,10 @@ xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 * cycle 2 holds b while a takes the next residue
 * The bootstrap plates float in the operating point while a switch is on, so both memories start
 * holding with their held gates set, a samples from 3 ns and b samples from 3 ns to 20 ns.
-.param gric=0.5
-.ic v(xmema.g)=0.6 v(xmema.gr)={gric} v(xmemb.g)=0.6 v(xmemb.gr)={gric}
+* Both held gates start at one level that follows the supply, VDDA less 0.64 V (0.50 V at ss_cold,
+* 0.62 V at 1.26 V); fixed starting levels left no operating point at one corner or another.
+.param gric={vdd-0.64}
+.ic v(xmema.g)={gric} v(xmema.gr)={gric} v(xmemb.g)={gric} v(xmemb.gr)={gric}
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
 vsa sas 0 pwl(0 0 2n 0 3n {vddd} 250n {vddd} 251n 0 625n 0 626n {vddd})
@@ -48,7 +50,7 @@ xphases vdda vddd 0 clk samp_a samp_b hold_a hold_b conv0
 * memory pair and input steering, wired as in the macro; each memory reaches HIN through a current probe
 xmema vdda 0 da hina res vref vcp vfb vfbc smpa smpab hlda hldab jna jnab si_memory
 xmemb vdda 0 db hinb res vref vcp vfb vfbc smpb smpbb hldb hldbb jnb jnbb si_memory
-xinput vdda 0 iin da vfb vfbc ina inab ibn2 si_input
+xinput vdda 0 iin da vfb vfbc ina inab si_input
 vhina hina hin 0
 vhinb hinb hin 0
 

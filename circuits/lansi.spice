@@ -1,6 +1,7 @@
 .subckt lansi VDDA VDDD VSS IIN IREF ITEST CLK SAMP_A SAMP_B HOLD_A HOLD_B CONV0 TEST_EN DIG_LO DIG_HI
 
 * bias
+* IBN2 is a spare 4 uA feed and stays open, where its cascoded source carries nothing
 xbias VDDA VSS IREF VREF VCP VFB VFBC IBP1 IBP2 IBN1 IBN2 bias
 
 * switch drives
@@ -10,7 +11,7 @@ xphases VDDA VDDD VSS CLK SAMP_A SAMP_B HOLD_A HOLD_B CONV0
 * memory pair and input steering
 xmema VDDA VSS DA HIN RES VREF VCP VFB VFBC SMPA SMPAB HLDA HLDAB JNA JNAB si_memory
 xmemb VDDA VSS DB HIN RES VREF VCP VFB VFBC SMPB SMPBB HLDB HLDBB JNB JNBB si_memory
-xinput VDDA VSS IIN DA VFB VFBC INA INAB IBN2 si_input
+xinput VDDA VSS IIN DA VFB VFBC INA INAB si_input
 
 * stage
 xdoubler VDDA VSS HIN RES CLO CHI TCN TPC DIG_LO DIG_HI REPL REPLB IBP1 IBN1 doubler

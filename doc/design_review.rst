@@ -25,7 +25,7 @@ A second review of the plan later added the cases listed after the table.
      - S1, S2 and the IIN steering are constant-VGS bootstrapped or static transmission gates.
        Steering switches that only carry current may be long-channel.
      - hold and cft at tt, ss_cold and ff_hot. hold also prints the bootstrapped gate-source voltage of
-       S1 and S2. The crossing ff, 1.14 V, 85 C has not been run yet.
+       S1 and S2. hold at the crossing ff, 1.14 V, 85 C gives 18.1 nA (doc/crossings.rst).
    * - DR-2
      - fatal
      - With Io = 1 uA the follower gate sits 80 to 110 mV from the memory gate at 4 uA, so S1 and S2
@@ -89,7 +89,9 @@ A second review of the plan later added the cases listed after the table.
      - adc16 takes 5 to 30 minutes a corner, and a fault on a long row would rerun it at every corner.
      - adc16 sets its minutes and its first working run is timed. Circuit faults aim at short rows.
      - .ci/run prints its own wall time. The adc16 times are in the datasheet's verification section.
-       The planted faults are not built yet.
+       Two planted faults stand, each aimed at a short row: a doubler compensation capacitor drawn
+       small (caught by doubler_pm) and one gate capacitor of si_memory drawn smaller than its twin
+       (caught by LVS). The two that come with the model and the logic are not built yet.
    * - DR-12
      - minor
      - The seven-digit sum runs to 254, so truncating it overflows, and plain truncation gives 50 at
@@ -139,10 +141,13 @@ VDDA, and the revision was reviewed in the same way. Its findings RV-1 to RV-5 a
      - fatal
      - In cycle 0 the photodiode's 2 pF sits on memory A's gate node, so a supply edge steps Mm's
        gate-source voltage by about 43 mV, 3.5 uA at the opening.
-     - Memory A reaches the pin through a cascoded NMOS common-gate pair whose gates are filtered to
-       VSS, with the same pair on the replica path (si_input).
+     - Not in the circuit. A cascoded NMOS common-gate pair at the pin, with its gates filtered to VSS
+       and the same pair on the replica path, was built in the third supply-ripple attempt and taken out
+       again: at the pin level that it leaves the standing-current sink loses accuracy and adc16 missed
+       the conversion rows (note "Common-gate pin path and the standing current"). Memory A reaches the
+       pin through the static transmission gate, so the case stands.
      - ripple: memory A samples the pin through si_input with the 2 pF, 100 Mohm photodiode, edges swept
-       over the end of cycle 0, printed as ripple.shift_input_na. The row is still missed.
+       over the end of cycle 0, printed as ripple.shift_input_na. The row is missed.
    * - RV-2
      - fatal
      - The holding cascode's gate-drain overlap and drain junction land on HIN (about 0.7 fC an edge,

@@ -70,7 +70,7 @@ def main(argv=None):
         print(f"make typ: {error}", file=sys.stderr)
         return 1
 
-    print(f"IIN={text.strip()} code={code} schematic")
+    print(f"IIN={text.strip()} code={code} (si_memory extracted, other blocks schematic)")
     if amperes > FULL_SCALE:
         print("note: IIN is above the 8u full scale, so the code is clipped at full scale", file=sys.stderr)
     return 0

@@ -51,7 +51,7 @@ def test_prints_the_code_of_the_run(monkeypatch, capsys):
     monkeypatch.setattr(typ, "run_convert", fake_run)
     assert typ.main(["3.2u"]) == 0
     output = capsys.readouterr()
-    assert output.out == "IIN=3.2u code=51 schematic\n"
+    assert output.out == "IIN=3.2u code=51 (si_memory extracted, other blocks schematic)\n"
     assert seen["amperes"] == pytest.approx(3.2e-6)
     assert output.err == ""
 
@@ -60,7 +60,7 @@ def test_above_full_scale_converts_and_says_clipped(monkeypatch, capsys):
     monkeypatch.setattr(typ, "run_convert", lambda config, amperes: 127)
     assert typ.main(["9u"]) == 0
     output = capsys.readouterr()
-    assert output.out == "IIN=9u code=127 schematic\n"
+    assert output.out == "IIN=9u code=127 (si_memory extracted, other blocks schematic)\n"
     assert "clipped" in output.err
 
 

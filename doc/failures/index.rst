@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each note in this folder records one thing that did not work during design, with its cause and the fix or
-the reason that it is still open. Every figure in these notes comes from an ngspice simulation of the
-schematic made on 2026-12-23 while designing. Most were made with the committed benches through signoff
+the reason that it is still open. Every figure in these notes comes from an ngspice simulation
+made on 2026-12-23 while designing, of the schematic or, where the note says so, with si_memory extracted
+from its layout. Most were made with the committed benches through signoff
 sim at the corner that the note names. The doubler and comparator figures also come from design benches of
 the stage that are not committed (a held-current source into the doubler, the comparators as its loads, and
 the residue taken by a diode-connected memory), and the whole-circuit figures from the convert and adc16

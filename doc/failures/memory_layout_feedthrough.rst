@@ -36,3 +36,15 @@ s2 no longer injects the same charge into GR.
 No fix is made in the layout.
 The outer node of s2 must be sized again against the extracted D node.
 The final layout of this revision gives 58.4 % at tt in the same run (32.6 nA against 78.4 nA).
+
+Fix
+---
+
+On the redrawn cell (memory side referred to VDDA, schematic cv of 31 fF) the cft testbench gave
+68.2 % at tt on the extracted cell. The extraction puts about 7 fF of wiring from VR to VSS and
+0.8 fF to VDDA beside cv, so the outer node of s2 held more charge than D and s2 injected too little
+into GR. In hand-run copies of that extracted run, cv of 3.2, 3.6 and 4.0 um left 5.7, 13.0 and
+20.2 nA of cancelled error against about 90 nA. cv is now 3.4 um on a side (about 17 fF) in both the
+schematic and the layout, chosen between tt, where a smaller cv is better, and ff_hot, where 3.0 um
+over-compensated (80.0 %). The extracted cell then gave 89.3 % at tt, 86.4 % at ss_cold and 90.4 % at
+ff_hot (signoff sim of cft at each corner, extracted).

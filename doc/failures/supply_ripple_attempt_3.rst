@@ -48,3 +48,20 @@ architecture allows about 3 fF of cross-rail capacitance on each of D and HIN fo
 These runs show that the doubler's response to an edge and the follower's recovery each take many
 times that figure by themselves, so a single-ended stage of this form is not expected to meet the
 row.
+
+After the third attempt
+-----------------------
+
+With si_memory drawn and extracted, the circuit of this attempt gave 396 nA at tt, 2205 nA at ss_cold and 439 nA at ff_hot with 50 mV,
+and 804, 4394 and 884 nA with 100 mV (signoff sim of ripple at each corner, extracted si_memory, the
+cascoded common-gate pin path in place). The worst case was the residue at every corner; the input's
+own worst shift was 158, 1286 and 154 nA.
+
+The common-gate pin path was then taken out, because at the pin level that it leaves the
+standing-current sink loses accuracy and the conversion rows were missed (note "Common-gate pin path
+and the standing current"). With the static transmission gate back at the pin the same testbench
+gives 6577 nA at tt, 7161 nA at ss_cold and 5979 nA at ff_hot with 50 mV (8260, 8412 and
+7428 nA with 100 mV). The input sample alone now moves by 3.2 to 4.0 uA with 50 mV
+(3629, 4011 and 3212 nA), as the review's RV-1 predicted for the photodiode's capacitance on A's
+terminal, and the residue carries it on. The row stays
+on the pending list with these figures.
