@@ -322,5 +322,11 @@ The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread 
 8-core build machine (signoff sim of adc16, schematic: 18 min 22 s for tt and ff_hot together, 19 min 44 s
 for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
 
+The whole of CI (.ci/run in a clean clone with an empty HOME, on this project's 8-core build machine,
+2026-12-24, commit "Return the pin to static steering for conversion accuracy, ...") took 1774 s of wall
+time as it printed itself, and 124 min 48 s of user and 37 s of system CPU time as the shell's time
+reported for it. It ended SIGNOFF OPEN for lansi, with every failing row on signoff/pending, and SIGNOFF
+PASS for si_memory.
+
 Noise is not yet estimated. ngspice has no periodic noise analysis and its devices are silent in transient,
 so the sampled noise will be an estimate from .noise once the model exists.
