@@ -113,3 +113,36 @@ def average_power(time, supplies):
             raise ValueError("current and time differ in length")
         total += np.broadcast_to(np.asarray(voltage, dtype=float), t.shape) * i
     return float(np.trapezoid(total, t) / (t[-1] - t[0]))
+
+
+def code_density(code, codes=128):
+    """DNL in LSB of each inner code from a uniform ramp, and the count of missing inner codes.
+
+    The end codes take everything beyond the range, so they are left out of both.
+    """
+    c = _vector(code, "code", minimum=2 * codes)
+    if np.any(c != np.round(c)) or np.any(c < 0) or np.any(c >= codes):
+        raise ValueError(f"codes must be whole numbers from 0 to {codes - 1}")
+    hits = np.bincount(c.astype(int), minlength=codes)[1:codes - 1]
+    if hits.mean() < 16:
+        raise ValueError(f"code density needs at least 16 hits a code on average, got {hits.mean():.3g}")
+    dnl = hits / hits.mean() - 1.0
+    return dnl, int(np.count_nonzero(hits == 0))
+
+
+def enob_sine(code, cycles):
+    """Effective bits of a coherently sampled sine from a three-parameter fit at its known frequency."""
+    y = _vector(code, "code", minimum=16)
+    n = np.arange(y.size)
+    if cycles <= 0 or cycles >= y.size / 2:
+        raise ValueError("cycles must lie between 0 and half the record")
+    phase = 2 * np.pi * cycles * n / y.size
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    error = y - basis @ solution
+    amplitude = np.hypot(solution[0], solution[1])
+    rms = np.sqrt(np.mean(error**2))
+    if rms == 0:
+        raise ValueError("the record fits its sine exactly, so no noise is left to measure")
+    sinad = 20 * np.log10(amplitude / np.sqrt(2) / rms)
+    return float((sinad - 1.76) / 6.02)
