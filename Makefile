@@ -100,7 +100,14 @@ lvs: setup rtl core
 	  signoff sim signoff/lansi.toml $$bench --corner tt --out build/lvs/$$bench || exit 1; \
 	done 2>&1 | tee build/lvs.log
 
-model logic:
+# the model bench at tt, its figures, and the model's codes against the transistors' adc16 codes
+model: setup rtl core
+	$(PY) -m pip install --quiet -e '.[plot]'
+	rm -rf build/model
+	set -o pipefail; signoff sim signoff/lansi.toml model --corner tt --samples 0 --out build/model 2>&1 | tee build/model.log
+	$(PY) -m lansi.model_report build/model/spec/model/tt doc/img tests/cases/adc16_tt.dat
+
+logic:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

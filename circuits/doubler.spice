@@ -8,18 +8,21 @@ xmi2 ai HIN si2 VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.
 xri2 si2 VSS VSS rppd w=0.5u l=28u $ 15 kohm, 75 mV at midscale
 xci2 HIN TCN ai VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ wide so it saturates under 0.1 V
 
-* output units, twice the input, cascodes regulated
-xmo1 ao HIN so1 VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches the input unit
-xro1 so1 VSS VSS rppd w=0.5u l=28u $ matches the input unit
+* output units, cascodes regulated
+* Each output unit is scaled up by 1.25%, so the gain sits near 2.025. The held residue droops at the
+* top of the memory range, and a gain just above 2 keeps the codes near full scale from closing up.
+* The standing source below is scaled to match, because the gain also applies to J and the shift.
+xmo1 ao HIN so1 VSS sg13_lv_nmos w=2.025u l=3u ng=1 as=0.587p ad=0.587p ps=4.63u pd=4.63u $ 1.25% wider than the input unit
+xro1 so1 VSS VSS rppd w=0.5u l=27.65u $ 1.25% shorter than the input unit's
 xco1 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ matches the input cascode
-xmo2 ao HIN so2 VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches the input unit
-xro2 so2 VSS VSS rppd w=0.5u l=28u $ matches the input unit
+xmo2 ao HIN so2 VSS sg13_lv_nmos w=2.025u l=3u ng=1 as=0.587p ad=0.587p ps=4.63u pd=4.63u $ 1.25% wider than the input unit
+xro2 so2 VSS VSS rppd w=0.5u l=27.65u $ 1.25% shorter than the input unit's
 xco2 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ matches the input cascode
-xmo3 ao HIN so3 VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches the input unit
-xro3 so3 VSS VSS rppd w=0.5u l=28u $ matches the input unit
+xmo3 ao HIN so3 VSS sg13_lv_nmos w=2.025u l=3u ng=1 as=0.587p ad=0.587p ps=4.63u pd=4.63u $ 1.25% wider than the input unit
+xro3 so3 VSS VSS rppd w=0.5u l=27.65u $ 1.25% shorter than the input unit's
 xco3 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ matches the input cascode
-xmo4 ao HIN so4 VSS sg13_lv_nmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches the input unit
-xro4 so4 VSS VSS rppd w=0.5u l=28u $ matches the input unit
+xmo4 ao HIN so4 VSS sg13_lv_nmos w=2.025u l=3u ng=1 as=0.587p ad=0.587p ps=4.63u pd=4.63u $ 1.25% wider than the input unit
+xro4 so4 VSS VSS rppd w=0.5u l=27.65u $ 1.25% shorter than the input unit's
 xco4 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ matches the input cascode
 
 * input and output drains held at one level by two matched amplifiers
@@ -75,7 +78,7 @@ xpv TPC TPC VDDA VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 xkp TPC VDDA cap_cmim w=20u l=20u $ holds the cascode line against the residue node's swing at the join
 
 * standing source J plus twice the shift current
-xpjm pj IBP VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 as=2.9p ad=2.9p ps=34.3u pd=34.3u $ 8 uA
+xpjm pj IBP VDDA VDDA sg13_lv_pmos w=16.3u l=2u ng=4 as=2.95p ad=2.95p ps=34.9u pd=34.9u $ 8.15 uA, the output units' 2.025 times J plus the shift, less J
 xpjc RES TPC pj VDDA sg13_lv_pmos w=16u l=2u ng=4 as=2.9p ad=2.9p ps=34.3u pd=34.3u $ cascode
 
 * digit sources

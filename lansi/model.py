@@ -23,9 +23,10 @@ FULL_SCALE_UA = 8.0
 
 # stage points: the residue that memory B takes, with the digit that makes it; the check's
 # points (memory B at 2, 8 and 14 uA) follow the fit's at tt without mismatch
-FIT_RESIDUES_UA = ((-1.8, 0), (1.2, 0), (4.6, 1), (7.0, 2), (9.8, 2))
+FIT_RESIDUES_UA = ((-1.8, 0), (1.2, 0), (4.6, 1), (7.0, 2), (8.8, 2), (10.1, 2))
 CHECK_RESIDUES_UA = ((-2.0, 0), (4.0, 1), (10.0, 2))
 CYCLE_NS = 250
+DESIGN_GAIN = 2.025
 STAGE_CYCLES = 3
 
 # dc sweeps of the held current (J + x) with the digit d, each covering the memory range
@@ -43,13 +44,14 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 """
 
-# ngspice reports these and still exits 0
+# ngspice reports these and still exits 0; a failed gmin step is only followed by source stepping
 FAILURE = re.compile(
-    r"^\s*(error\b|.*\berror:|.*too many iterations|.*timestep too small|.*aborted|.*failed)",
+    r"^\s*(error\b|.*\berror:|.*too many iterations|.*timestep too small|.*aborted|.*(?<!gmin stepping )failed)",
     re.IGNORECASE,
 )
 
@@ -112,8 +114,8 @@ def render(template, values):
 def ngspice(folder, deck, text):
     (folder / deck).write_text(text)
     log = folder / (Path(deck).stem + ".log")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"ngspice {deck} exited with {result.returncode}; see {log}")
     for line in log.read_text().splitlines():
@@ -124,7 +126,7 @@ def ngspice(folder, deck, text):
 def held_source(held_ua):
     """Current into HIN that makes memory A take held_ua, with the digit its comparators set."""
     for digit in (0, 1, 2):
-        source = (held_ua + 4.0 * digit) / 2.0
+        source = (held_ua + 4.0 * digit) / DESIGN_GAIN
         if digit == int(source > 3.0) + int(source > 5.0):
             return source + STANDING_UA
     raise BenchError(f"no digit makes memory A take {held_ua} uA")
@@ -141,7 +143,7 @@ def fit_deck(env, residues):
         first = (1 + STAGE_CYCLES * p) * CYCLE_NS
         waves["HOLD_B"].set(first, 0.0)
         waves["SAMP_A"].pulse(first, first + CYCLE_NS, vddd)
-        held.pulse(first + 1, first + CYCLE_NS, held_source((residue + 4.0 * digit) / 2.0))
+        held.pulse(first + 1, first + CYCLE_NS, held_source((residue + 4.0 * digit) / DESIGN_GAIN))
         waves["HOLD_A"].pulse(first + CYCLE_NS, first + 2 * CYCLE_NS, vddd)
         waves["SAMP_B"].pulse(first + CYCLE_NS + 125, first + 2 * CYCLE_NS, vddd)
         waves["HOLD_B"].set(first + 2 * CYCLE_NS, vddd)

@@ -137,9 +137,10 @@ def test_wave_times_rise():
 
 
 def test_held_source_sets_the_digit():
-    assert model.held_source(4.0) == pytest.approx(6.0)
-    assert model.held_source(9.0) == pytest.approx(12.5)
-    assert model.held_source(-1.0) == pytest.approx(3.5)
+    gain = model.DESIGN_GAIN
+    assert model.held_source(4.0) == pytest.approx(4.0 + 4.0 / gain)
+    assert model.held_source(9.0) == pytest.approx(4.0 + 17.0 / gain)
+    assert model.held_source(-1.0) == pytest.approx(4.0 - 1.0 / gain)
 
 
 def icarus(tmp_path, name, sources):
@@ -183,3 +184,15 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("doAnalyses: Too many iterations without convergence", True),
+    ("Error: no such vector sampled", True),
+    ("Warning: source stepping failed", True),
+    ("noise simulation(s) aborted", True),
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("Note: Source stepping completed", False),
+])
+def test_ngspice_failure_lines(line, failed):
+    assert bool(model.FAILURE.match(line)) == failed
