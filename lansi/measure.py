@@ -118,12 +118,16 @@ def average_power(time, supplies):
 def code_density(code, codes=128):
     """DNL in LSB of each inner code from a uniform ramp, and the count of missing inner codes.
 
-    The end codes take everything beyond the range, so they are left out of both.
+    The end codes take everything beyond the range, so they are left out of both, and the ramp must
+    reach both of them.
     """
     c = _vector(code, "code", minimum=2 * codes)
     if np.any(c != np.round(c)) or np.any(c < 0) or np.any(c >= codes):
         raise ValueError(f"codes must be whole numbers from 0 to {codes - 1}")
-    hits = np.bincount(c.astype(int), minlength=codes)[1:codes - 1]
+    every = np.bincount(c.astype(int), minlength=codes)
+    if every[0] == 0 or every[-1] == 0:
+        raise ValueError("the ramp does not reach both end codes")
+    hits = every[1:codes - 1]
     if hits.mean() < 16:
         raise ValueError(f"code density needs at least 16 hits a code on average, got {hits.mean():.3g}")
     dnl = hits / hits.mean() - 1.0

@@ -34,8 +34,10 @@ SWEEPS = {0: (2.5, 10.5), 1: (4.5, 11.5), 2: (6.5, 13.5)}
 SWEEP_STEP_UA = 0.02
 NOISE = ("20", "100k", "10g")
 
-# ramp and sine for the model, and the stage check's held currents of memory A
+# The ramp overdrives both ends, so that a reference or offset error of a sample still reaches the end
+# codes; the sine stays inside the full scale.
 HITS_PER_CODE = 32
+RAMP_UA = (-0.5, 9.0)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 67
 SINE_AMPLITUDE_UA = 3.98
@@ -198,8 +200,9 @@ def convert(folder, binary, params, currents, name, seed=1):
 
 
 def ramp():
-    count = CODES * HITS_PER_CODE
-    return (np.arange(count) + 0.5) * FULL_SCALE_UA / count
+    low, high = RAMP_UA
+    count = int(round(CODES * HITS_PER_CODE * (high - low) / FULL_SCALE_UA))
+    return low + (np.arange(count) + 0.5) * (high - low) / count
 
 
 def sine():

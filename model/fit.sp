@@ -6,7 +6,7 @@ model fit: the stage transfer, the sampled noise and the hold transfer of the wh
 * dc levels of the controller outputs and the held-current source; the transient runs the pwl
 * with the digit lines taken from the comparators
 .param sadc={vddd} hadc=0 ihdc=6u dlo=0 dhi=0
-.param rforce=1e15 gforce=0.6 grforce=0.6 acheld=0 rlink=1e12 rdigit=1
+.param rforce=1e15 gforce=0.6 grforce=0.6 acheld=0 rlink=1e12 rdigit=1 rforceb=1
 .param gric={vdd-0.64}
 
 * .noise needs the Sparse solver, and the whole run keeps one solver so that it keeps one mismatch draw
@@ -46,6 +46,12 @@ xmemb vdda 0 db hinb resb vref vcp vfb vfbc smpb smpbb hldb hldbb jnb jnbb si_me
 vhinb hinb hin 0
 vresb resb res 0
 .ic v(xmema.g)={gric} v(xmema.gr)={gric} v(xmemb.g)={gric} v(xmemb.gr)={gric}
+
+* memory B's gates held at dc, where they would float and stop the operating point in some samples
+rgfb xmemb.g gfb {rforceb}
+vgfb gfb 0 {gric}
+rgrb xmemb.gr grfb {rforceb}
+vgrb grfb 0 {gric}
 
 * held gates of memory A forced for the noise of a holding memory alone
 rgf xmema.g gf {rforce}
@@ -151,6 +157,7 @@ setplot const
 
 * hold transfer on the stage: memory A takes a current through the doubler, memory B the residue
 alterparam rforce=1e15
+alterparam rforceb=1e15
 alterparam acheld=0
 alterparam sadc=0
 alterparam hadc=0

@@ -97,8 +97,8 @@ def test_fit_folder_refuses_garbled_stage(tmp_path):
 # code statistics
 
 def test_code_density_ideal_and_missing():
-    ramp = (np.arange(128 * 32) + 0.5) / 32
-    codes = np.array([min(127, int(np.floor(x + 0.5))) for x in ramp])
+    ramp = (np.arange(130 * 32) + 0.5) / 32 - 1
+    codes = np.array([min(127, max(0, int(np.floor(x + 0.5)))) for x in ramp])
     dnl, missing = measure.code_density(codes)
     assert np.max(np.abs(dnl)) < 0.05 and missing == 0
     codes[codes == 60] = 61
@@ -111,6 +111,8 @@ def test_code_density_ideal_and_missing():
 def test_code_density_refuses_short_and_garbled():
     with pytest.raises(ValueError):
         measure.code_density(np.arange(128).repeat(4))
+    with pytest.raises(ValueError, match="end codes"):
+        measure.code_density(np.arange(127).repeat(32))
     with pytest.raises(ValueError):
         measure.code_density(np.full(128 * 32, 3.5))
 

@@ -1,0 +1,129 @@
+Real-number model
+=================
+
+The model (model/lansi_model.sv) is the analog part of lansi as one SystemVerilog module of real
+numbers, driven by the unchanged controller rtl/lansi_ctrl.sv in Icarus. Its parameters are fitted at
+each corner and mismatch sample from ngspice simulations of the stage, with si_memory extracted from its
+layout and the other blocks as schematics. The model bench, `python3 -m lansi.model`, makes those
+simulations, fits the parameters, runs the model and prints the figures of the rows dnl, missing_codes,
+enob and model_agreement.
+
+Equations
+---------
+
+Every current is a signal current x in uA, the memory current less the standing current J = 4 uA, so the
+memory range of 2 to 14 uA is x = -2 to 10 uA. In cycle 0 memory A samples the input current. In every
+other cycle the sampling memory takes the residue of the held current h with the digit d from the
+comparators:
+
+.. code-block:: text
+
+   r = doubler_gain * h + doubler_offset - sub(d),   sub(0) = 0, sub(1) = sub1, sub(2) = sub2
+   d = [h > thr_lo] + [h > thr_hi], latched at the clock fall
+
+When a memory opens it keeps what it sampled, s, plus its hold error and a noise draw:
+
+.. code-block:: text
+
+   held = s + hold_c0 + hold_c1 s + hold_c2 s^2 + hold_c3 s^3 + N(0, noise)
+
+The draw comes from $dist_normal with the seed of the plusarg +seed=N (default 1).
+
+Parameters
+----------
+
+The parameter file is named by +params=PATH and holds one `name value` pair a line. Every name below is
+required, and a missing, unknown or repeated name stops the simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Ideal
+     - Fitted from
+   * - hold_c0 to hold_c3
+     - 0
+     - memory B of the whole stage: sampled against held current at six residues (2.2 to 14.1 uA),
+       each made by memory A holding with the digit that the comparators set, cubic least squares
+   * - doubler_gain, doubler_offset, sub1, sub2
+     - 2, 0, 4, 8
+     - dc sweeps of an ideal held current into the doubler with the digit forced to 0, 1 and 2, memory A
+       taking the residue; one least-squares line for all three, points with memory A inside 2 to 14 uA
+   * - thr_lo, thr_hi
+     - 3, 5
+     - the same sweep with the digit 0: the held current at which each comparator's input node crosses
+       its inverted copy (INB against IN); the latch's own offset is left out
+   * - noise
+     - 0
+     - .noise at 8 uA, 100 kHz to 10 GHz, Sparse solver: memory A taking the residue (the noise
+       of its gate against its reference gate referred to its current through the dc gain from the
+       residue node) and memory A holding with its gates forced (its current noise doubled and shaped
+       by the same gain); the rms sum
+
+The doubler was designed for a gain of 2.025 (see the note "Missing code at the top of the range"), so
+its fitted gain sits near that value and not near 2. Both memories share one hold error, and the input
+sample of cycle 0 takes the hold error of the residue path, because the model has one memory
+characteristic. The model keeps no memory of earlier samples, so incomplete settling from one residue
+to the next is left out; the stage check below takes each of its points after a large step.
+
+Bench
+-----
+
+The bench runs one ngspice deck (model/fit.sp) for the sweeps, the noise and the stage transient, so that
+every analysis sees one mismatch draw, and the Sparse solver throughout because KLU breaks .noise.
+From the fit it runs the model with the controller (model/tb_convert.sv):
+
+- dnl_lsb and missing_codes from a ramp of 4096 conversions over 0 to 8 uA (32 hits a code), with the
+  noise left out so that the code widths show the stage alone. The end codes are left out.
+- enob from 4096 conversions of a sine of 67 cycles, 3.98 uA around 4 uA, with the fitted noise and the
+  seed of the sample, by a three-parameter sine fit. It is an estimate, because the noise is one white
+  draw a sample sized from .noise.
+
+At tt without mismatch the same transient carries three more stage points, with memory B taking 2, 8 and
+14 uA. The model (model/tb_stage.sv), given memory A's held current from the transistors, forms memory
+B's held current, and residue_error_lsb is the worst difference. At the other corners and samples the
+check is not run, and the bench says so in a line of its output. A failed simulation, a garbled or
+missing data file or a failed fit ends the bench with exit status 1.
+
+Results
+-------
+
+.. list-table:: model bench, signoff sim at each corner, si_memory extracted, other blocks schematic
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dnl_lsb, no mismatch
+     - 0.75
+     - 0.13
+     - 0.37
+     - 0.07
+   * - missing_codes, no mismatch
+     - 0
+     - 0
+     - 0
+     - 0
+   * - enob (stretch), estimate
+     - 6.5
+     - 5.23
+     - 5.14
+     - 5.30
+   * - residue_error_lsb
+     - 0.25
+     - 0.21
+     -
+     -
+
+The sampled-noise estimate is 48 nA rms at tt (31 nA from the sampling memory, 37 nA from the holding
+memory), against the 20 nA of the architecture's budget, which is why enob falls short.
+
+`make model` runs the bench at tt and draws the model's transfer and linearity from its ramp:
+
+.. image:: img/model_transfer.png
+.. image:: img/model_linearity.png
+
+It also converts the sixteen currents of the adc16 bench with the model fitted at tt and prints the
+worst difference from the transistors' codes in tests/cases/adc16_tt.dat.
