@@ -10,8 +10,10 @@ xci2 HIN TCN ai VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=
 
 * output units, cascodes regulated
 * Each output unit is scaled up by 1.25%, so the gain sits near 2.025. The held residue droops at the
-* top of the memory range, and a gain just above 2 keeps the codes near full scale from closing up.
-* The standing source below is scaled to match, because the gain also applies to J and the shift.
+* top of the memory range, and a gain just above 2 offsets it, which leaves the most DNL margin for the
+* ratio's spread.
+* The residue node's standing source (xpjm) is scaled to match, because the gain also applies to J and the
+* shift.
 xmo1 ao HIN so1 VSS sg13_lv_nmos w=2.025u l=3u ng=1 as=0.587p ad=0.587p ps=4.63u pd=4.63u $ 1.25% wider than the input unit
 xro1 so1 VSS VSS rppd w=0.5u l=27.65u $ 1.25% shorter than the input unit's
 xco1 RES TCO ao VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ matches the input cascode

@@ -60,7 +60,7 @@ required, and a missing, unknown or repeated name stops the simulation.
        residue node) and memory A holding with its gates forced (its current noise doubled and shaped
        by the same gain); the rms sum
 
-The doubler was designed for a gain of 2.025 (see the note "Missing code at the top of the range"), so
+The doubler was designed for a gain of 2.025 (see the note "Doubler gain raised without its standing source"), so
 its fitted gain sits near that value and not near 2. Both memories share one hold error, and the input
 sample of cycle 0 takes the hold error of the residue path, because the model has one memory
 characteristic. The model keeps no memory of earlier samples, so incomplete settling from one residue

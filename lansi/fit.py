@@ -126,6 +126,18 @@ def sampled_noise(frequency, sample_density, sample_gain, hold_density, doubler_
     }
 
 
+def sweep(folder, digit, columns):
+    """One digit's dc sweep from its two halves, down and up from the middle, in rising order."""
+    down = read_table(folder / f"stage_{digit}_down.dat", columns)
+    up = read_table(folder / f"stage_{digit}_up.dat", columns)
+    if down[0, 0] != up[0, 0]:
+        raise FitError(f"digit {digit}: the two halves of the sweep start at different currents")
+    table = np.vstack([down[::-1], up[1:]])
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise FitError(f"digit {digit}: the sweep does not rise through its points")
+    return table
+
+
 def fit_folder(folder, points):
     """Every parameter from the data files of one fit run, plus figures of the fit itself.
 
@@ -145,7 +157,7 @@ def fit_folder(folder, points):
     sweeps = {}
     for digit in (0, 1, 2):
         columns = 4 if digit == 0 else 2
-        table = read_table(folder / f"stage_{digit}.dat", columns)
+        table = sweep(folder, digit, columns)
         sweeps[digit] = (signal_ua(table[:, 0]), signal_ua(table[:, 1]))
         if digit == 0:
             x = signal_ua(table[:, 0])

@@ -29,8 +29,9 @@ CYCLE_NS = 250
 DESIGN_GAIN = 2.025
 STAGE_CYCLES = 3
 
-# dc sweeps of the held current (J + x) with the digit d, each covering the memory range
-SWEEPS = {0: (2.5, 10.5), 1: (4.5, 11.5), 2: (6.5, 13.5)}
+# dc sweeps of the held current (J + x) with the digit d, each from the middle of the memory range
+# down to the first and up to the second end
+SWEEPS = {0: (6.0, 2.5, 10.5), 1: (8.0, 4.5, 11.5), 2: (10.0, 6.5, 13.5)}
 SWEEP_STEP_UA = 0.02
 NOISE = ("20", "100k", "10g")
 
@@ -137,7 +138,9 @@ def held_source(held_ua):
 def fit_deck(env, residues):
     """The fit deck, its stage transient taking memory B to each (residue, digit) in turn."""
     vddd = env["vddd"]
-    waves = {name: Wave() for name in ("CLK", "SAMP_A", "HOLD_A", "SAMP_B", "HOLD_B")}
+    waves = {name: Wave() for name in ("SAMP_A", "HOLD_A", "SAMP_B", "HOLD_B")}
+    # the clock starts high, so that the comparators start in reset and not on a metastable latch
+    waves["CLK"] = Wave(vddd)
     held = Wave()
     waves["SAMP_A"].pulse(2.0, 20.0, vddd)
     waves["SAMP_B"].pulse(2.0, 20.0, vddd)
@@ -152,9 +155,10 @@ def fit_deck(env, residues):
     cycles = 1 + STAGE_CYCLES * len(residues)
     for k in range(cycles):
         waves["CLK"].pulse(k * CYCLE_NS, k * CYCLE_NS + 124, vddd)
-    sweeps = {
-        f"SWEEP_{d}": f"{low}u {high}u {SWEEP_STEP_UA}u" for d, (low, high) in SWEEPS.items()
-    }
+    sweeps = {}
+    for d, (middle, low, high) in SWEEPS.items():
+        sweeps[f"SWEEP_{d}_DOWN"] = f"{middle}u {low}u {-SWEEP_STEP_UA}u"
+        sweeps[f"SWEEP_{d}_UP"] = f"{middle}u {high}u {SWEEP_STEP_UA}u"
     return render("fit.sp", {
         "HEADER": env["header"],
         "NETLIST": env["netlist"],

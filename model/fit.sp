@@ -101,24 +101,34 @@ set wr_singlescale
 op
 let vref_op = v(vref)
 set vrefv = $&vref_op
-alterparam dlo=0
-alterparam dhi=0
-reset
-dc iheld @SWEEP_0@
+* Each sweep starts in the middle of the memory range and runs down, then up, because a first point
+* near the bottom of the range finds no operating point in some samples at ss_cold.
+dc iheld @SWEEP_0_DOWN@
 let sampled = i(vresa)
 let lo_diff = v(xcomplo.inb) - v(clo)
 let hi_diff = v(xcomphi.inb) - v(chi)
-wrdata stage_0.dat sampled lo_diff hi_diff
+wrdata stage_0_down.dat sampled lo_diff hi_diff
+dc iheld @SWEEP_0_UP@
+let sampled = i(vresa)
+let lo_diff = v(xcomplo.inb) - v(clo)
+let hi_diff = v(xcomphi.inb) - v(chi)
+wrdata stage_0_up.dat sampled lo_diff hi_diff
 alterparam dlo=1
 reset
-dc iheld @SWEEP_1@
+dc iheld @SWEEP_1_DOWN@
 let sampled = i(vresa)
-wrdata stage_1.dat sampled
+wrdata stage_1_down.dat sampled
+dc iheld @SWEEP_1_UP@
+let sampled = i(vresa)
+wrdata stage_1_up.dat sampled
 alterparam dhi=1
 reset
-dc iheld @SWEEP_2@
+dc iheld @SWEEP_2_DOWN@
 let sampled = i(vresa)
-wrdata stage_2.dat sampled
+wrdata stage_2_down.dat sampled
+dc iheld @SWEEP_2_UP@
+let sampled = i(vresa)
+wrdata stage_2_up.dat sampled
 
 * sampled noise of memory A taking the residue at 8 uA
 alterparam dlo=0

@@ -198,3 +198,44 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
 ])
 def test_ngspice_failure_lines(line, failed):
     assert bool(model.FAILURE.match(line)) == failed
+
+
+# make model
+
+def test_linearity_known_answer():
+    from lansi import model_report
+
+    ramp = (np.arange(130 * 32) + 0.5) / 32 - 1
+    codes = np.array([min(127, max(0, int(np.floor(x + 0.5)))) for x in ramp])
+    codes[codes == 40] = 41
+    _, dnl, inl = model_report.linearity(codes)
+    assert dnl[39] == pytest.approx(-1.0)
+    assert inl[39] == pytest.approx(-1.0, abs=0.1)
+    assert inl[0] == pytest.approx(0.0) and inl[-1] == pytest.approx(0.0)
+
+
+def test_worst_difference_both_orders():
+    from lansi import model_report
+
+    assert model_report.worst_difference([3, 12, 20], [3, 11, 22]) == 2
+    assert model_report.worst_difference([3, 11, 22], [3, 12, 20]) == 2
+    with pytest.raises(ValueError):
+        model_report.worst_difference([1, 2], [1])
+
+
+def test_adc16_case_is_readable():
+    from lansi.datafile import read_table
+
+    table = read_table("tests/cases/adc16_tt.dat", 2, rows=16)
+    assert np.all(np.diff(table[:, 0]) > 0)
+
+
+def test_sweep_halves_join_in_rising_order(tmp_path):
+    (tmp_path / "stage_1_down.dat").write_text("8e-6 1\n7e-6 2\n6e-6 3\n")
+    (tmp_path / "stage_1_up.dat").write_text("8e-6 1\n9e-6 0\n")
+    table = fit.sweep(tmp_path, 1, 2)
+    assert list(table[:, 0]) == [6e-6, 7e-6, 8e-6, 9e-6]
+    assert list(table[:, 1]) == [3, 2, 1, 0]
+    (tmp_path / "stage_1_up.dat").write_text("8.5e-6 1\n9e-6 0\n")
+    with pytest.raises(fit.FitError):
+        fit.sweep(tmp_path, 1, 2)
