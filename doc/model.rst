@@ -51,8 +51,8 @@ required, and a missing, unknown or repeated name stops the simulation.
        taking the residue; one least-squares line for all three, points with memory A inside 2 to 14 uA
    * - thr_lo, thr_hi
      - 3, 5
-     - the same sweep with the digit 0: the held current at which each comparator's input node crosses
-       its inverted copy (INB against IN); the latch's own offset is left out
+     - the same sweep with the digit 0: the held current at which each comparator's input node IN
+       crosses the output of its input inverter (INB); the latch's own offset is left out
    * - noise
      - 0
      - .noise at 8 uA, 100 kHz to 10 GHz, Sparse solver: memory A taking the residue (the noise
@@ -60,11 +60,11 @@ required, and a missing, unknown or repeated name stops the simulation.
        residue node) and memory A holding with its gates forced (its current noise doubled and shaped
        by the same gain); the rms sum
 
-The doubler was designed for a gain of 2.025 (see the note "Doubler gain raised without its standing source"), so
-its fitted gain sits near that value and not near 2. Both memories share one hold error, and the input
+The doubler is drawn for a gain of 2.025 (see the note "Doubler gain raised without its standing
+source"), so its fitted gain sits near that value and not near 2. Both memories share one hold error, and the input
 sample of cycle 0 takes the hold error of the residue path, because the model has one memory
 characteristic. The model keeps no memory of earlier samples, so incomplete settling from one residue
-to the next is left out; the stage check below takes each of its points after a large step.
+to the next is left out; the stage check below takes each of its points after a step of 6 to 12 uA.
 
 Bench
 -----
@@ -73,14 +73,16 @@ The bench runs one ngspice deck (model/fit.sp) for the sweeps, the noise and the
 every analysis sees one mismatch draw, and the Sparse solver throughout because KLU breaks .noise.
 From the fit it runs the model with the controller (model/tb_convert.sv):
 
-- dnl_lsb and missing_codes from a ramp of 4096 conversions over 0 to 8 uA (32 hits a code), with the
-  noise left out so that the code widths show the stage alone. The end codes are left out.
+- dnl_lsb and missing_codes from a ramp of 4864 conversions over -0.5 to 9 uA (32 hits a code), with
+  the noise left out so that the code widths show the stage alone. The ramp overdrives both ends, so that
+  a sample whose digit sources or offset move the whole transfer still reaches both end codes, which
+  are left out of the figures; a ramp that misses either end code stops the bench.
 - enob from 4096 conversions of a sine of 67 cycles, 3.98 uA around 4 uA, with the fitted noise and the
   seed of the sample, by a three-parameter sine fit. It is an estimate, because the noise is one white
   draw a sample sized from .noise.
 
-At tt without mismatch the same transient carries three more stage points, with memory B taking 2, 8 and
-14 uA. The model (model/tb_stage.sv), given memory A's held current from the transistors, forms memory
+At tt without mismatch the same transient carries three more stage points, with memory B taking about
+2, 8 and 14 uA (1.93, 7.95 and 13.77 uA in the run below). The model (model/tb_stage.sv), given memory A's held current from the transistors, forms memory
 B's held current, and residue_error_lsb is the worst difference. At the other corners and samples the
 check is not run, and the bench says so in a line of its output. A failed simulation, a garbled or
 missing data file or a failed fit ends the bench with exit status 1.
@@ -88,7 +90,11 @@ missing data file or a failed fit ends the bench with exit status 1.
 Results
 -------
 
-.. list-table:: model bench, signoff sim at each corner, si_memory extracted, other blocks schematic
+The figures below come from `signoff sim signoff/lansi.toml model --corner C --samples 8 -j 3` at each
+corner (the run without mismatch and eight fixed-seed samples), with si_memory extracted and the other
+blocks as schematics.
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
@@ -96,34 +102,53 @@ Results
      - tt
      - ss_cold
      - ff_hot
+   * - dnl_lsb, eight samples
+     - at most 0.75
+     - 0.07 to 0.33
+     - 0.10 to 0.38
+     - 0.05 to 0.52
+   * - missing_codes, eight samples
+     - 0
+     - 0
+     - 0
+     - 0
    * - dnl_lsb, no mismatch
-     - 0.75
+     -
      - 0.13
-     - 0.37
-     - 0.07
-   * - missing_codes, no mismatch
-     - 0
-     - 0
-     - 0
-     - 0
-   * - enob (stretch), estimate
-     - 6.5
+     - 0.13
+     - 0.05
+   * - enob (stretch), no mismatch, estimate
+     - at least 6.5
      - 5.23
      - 5.14
-     - 5.30
-   * - residue_error_lsb
-     - 0.25
-     - 0.21
+     - 5.31
+   * - residue_error_lsb, no mismatch
+     - at most 0.25
+     - 0.19
      -
      -
+   * - sampled noise, no mismatch (nA rms)
+     -
+     - 48
+     - 48
+     - 47
 
-The sampled-noise estimate is 48 nA rms at tt (31 nA from the sampling memory, 37 nA from the holding
-memory), against the 20 nA of the architecture's budget, which is why enob falls short.
+The sampled noise splits into 31, 28 and 31 nA from the memory taking the residue and 37, 39 and 35 nA
+from the holding memory at tt, ss_cold and ff_hot. It is more than twice the 20 nA of the architecture's
+budget, which is why enob falls short (see the note "Sampled noise above its budget"). The fitted
+doubler gain spreads by 0.36% one sigma over the eight samples at tt, 0.28% at ss_cold and 0.68% at
+ff_hot, and the digit sources move by up to 5.5%, both together.
 
-`make model` runs the bench at tt and draws the model's transfer and linearity from its ramp:
+`make model` runs the bench at tt, and lansi/model_report.py draws the model's transfer and linearity
+from its ramp into doc/img/:
 
 .. image:: img/model_transfer.png
 .. image:: img/model_linearity.png
 
 It also converts the sixteen currents of the adc16 bench with the model fitted at tt and prints the
-worst difference from the transistors' codes in tests/cases/adc16_tt.dat.
+worst difference from the transistors' codes in tests/cases/adc16_tt.dat. Those codes come from the
+circuit before the doubler's gain was raised. Against them the model fitted on the present circuit reads
+one code higher at thirteen of the sixteen currents and two codes lower at 7.8 uA (125 against 123),
+so the worst difference is 2 LSB. The model fitted on the earlier circuit read one code lower at fourteen
+currents and two at 7.29 uA, also 2 LSB; it has no input path of its own, and memory A takes the input
+with the residue path's hold error.

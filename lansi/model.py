@@ -1,8 +1,4 @@
-"""The model bench: block simulations at the corner and sample, the fit, and the model in Icarus.
-
-Run by signoff as a command bench from the project's root. It prints its figures as
-`name = number` lines and exits non-zero when a simulation, a parse or the fit fails.
-"""
+"""The model bench, run by signoff as a command bench from the project's root."""
 
 import os
 import re
@@ -52,7 +48,8 @@ osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 """
 
-# ngspice reports these and still exits 0; a failed gmin step is only followed by source stepping
+# ngspice reports these and still exits 0. A failed gmin step is not one of them, because source
+# stepping follows it.
 FAILURE = re.compile(
     r"^\s*(error\b|.*\berror:|.*too many iterations|.*timestep too small|.*aborted|.*(?<!gmin stepping )failed)",
     re.IGNORECASE,

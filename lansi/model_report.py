@@ -70,6 +70,9 @@ def main(argv=None):
         return 2
     run, out, cases = (Path(a) for a in argv)
     try:
+        log = run / "command.log"
+        if not log.is_file() or "residue_error_lsb = " not in log.read_text():
+            raise DataError(f"{run}: the model bench did not finish there (no residue_error_lsb in command.log)")
         ramp = read_table(run / "ramp_codes.txt", 2)
         transistors = read_table(cases, 2, rows=ADC16_ROWS)
         params = run / "model_quiet.params"
@@ -79,7 +82,7 @@ def main(argv=None):
         model_codes = convert(run, binary, params, transistors[:, 0] / 1e-6, "adc16")
         difference = worst_difference(model_codes, transistors[:, 1])
         out.mkdir(parents=True, exist_ok=True)
-        plots(ramp, out, "tt, fitted from the schematic with si_memory extracted")
+        plots(ramp, out, "tt, si_memory extracted")
     except (DataError, BenchError, ValueError, OSError) as error:
         print(f"model_report: {error}", file=sys.stderr)
         return 1

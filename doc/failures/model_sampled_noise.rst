@@ -2,7 +2,7 @@ Sampled noise above its budget
 ==============================
 
 The architecture budgets 20 nA rms of input-referred noise, which with the 18 nA of quantization leaves
-an ENOB of 6.5. The .noise estimate of the model bench is 48 nA rms per sample at tt (46 to 51 nA over the
+an ENOB of 6.5. The .noise estimate of the model bench is 48 nA rms per sample at tt (47 to 48 nA over the
 three corners), and the model's ENOB for a full-scale sine with that noise is 5.2 at tt (5.1 to 5.3 over
 the corners), so the stretch row is missed.
 

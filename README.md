@@ -30,7 +30,10 @@ The figures below come from `signoff sim` runs of the committed benches on this 
 2026-12-23 while finishing it (one run a bench, at tt, ss_cold and ff_hot, folders under build/w/), and
 from `signoff run signoff/si_memory.toml` for the drawn memory. si_memory is drawn (layout/si_memory.py)
 and every bench that contains it simulates its extracted netlist; the other blocks are simulated as
-schematics. Rows marked pending are listed in signoff/pending with their reason. The sign-off run that
+schematics. Rows marked pending are listed in signoff/pending with their reason. The model rows come from
+`signoff sim signoff/lansi.toml model --corner C --samples 8 -j 3` at each corner, made on 2026-12-24
+after the doubler's gain was raised to 2.025 (doc/model.rst), and the rows of the other benches were made
+before that change. The sign-off run that
 `make check` makes repeats the same benches with the same seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
@@ -50,7 +53,10 @@ schematics. Rows marked pending are listed in signoff/pending with their reason.
 | test_pin: test-pin current against the held current | at most 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
 | test_pin_mismatch: the same over 8 fixed-seed samples | at most 2 % | 0.39 to 20.9 | | | schematic | missed in 4 of 8 samples, pending |
 | si_memory: DRC, LVS, extraction, hold_error on the cell | DRC clean, LVS match | pass | | | extracted si_memory | SIGNOFF PASS, 8463 um2 |
-| dnl, missing_codes, enob (stretch), model_agreement | | | | | model | not built, pending |
+| dnl: DNL of the model, 8 fixed-seed samples | at most 0.75 LSB | 0.07 to 0.33 | 0.10 to 0.38 | 0.05 to 0.52 | model | met |
+| missing_codes: the same samples | 0 | 0 | 0 | 0 | model | met |
+| enob (stretch): full-scale sine with the .noise estimate | at least 6.5 | 5.23 | 5.14 | 5.31 | model | missed, gates nothing |
+| model_agreement: model stage residue against the transistor stage | at most 0.25 LSB | 0.19 | | | model | met |
 | logic_bench, reset_test | | | | | | not built, pending |
 | flow_setup, flow_hold, flow_route | | | | | | not built, pending |
 
@@ -97,7 +103,8 @@ A value above 8 uA is converted and reported as clipped at full scale.
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
 | `make lvs` | `signoff run signoff/si_memory.toml` (DRC, LVS, extraction, hold on the extracted cell), then hold, cft, ripple and fvf at tt on the extracted cell |
 | `make crossings` | the shortest bench of each block at the range crossings of doc/crossings.rst, outside CI (about 20 runs) |
-| `make model`, `make logic` | not built yet, so each stops with a message |
+| `make model` | the model bench at tt, the model's transfer and linearity in doc/img/, and the worst difference between the model's codes and the adc16 codes of tests/cases/adc16_tt.dat |
+| `make logic` | not built yet, so it stops with a message |
 
 ## Tools
 
@@ -113,7 +120,8 @@ signoff/pending.
 | circuits/ | one ngspice subcircuit a leaf cell, and the analog top lansi.spice |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | the conversion controller |
-| lansi/ | Python measurement code used by the benches' post scripts, and the `make typ` front end |
+| model/ | the real-number model of the analog part, its testbenches and the model bench's deck |
+| lansi/ | Python measurement code used by the benches' post scripts and the model bench, and the `make typ` front end |
 | tests/ | pytest tests, the controller testbench, tests/cases/ and tests/fixtures/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review and one note a design failure (doc/failures/) |
+| doc/ | the datasheet, the design review, the model (doc/model.rst) and one note a design failure (doc/failures/) |
