@@ -56,6 +56,32 @@ def hold(run, out):
     plt.close(figure)
 
 
+def ripple(run, out, amplitude="0.05"):
+    tables = {}
+    for corner in CORNERS:
+        path = Path(run) / "ripple" / f"{corner}_ripple_{amplitude}" / "ripple.dat"
+        if path.is_file():
+            tables[corner] = read_table(path, 5)
+    if not tables:
+        raise DataError(f"{run}/ripple/*_ripple_{amplitude}/ripple.dat: no corner has this file")
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3), sharey=True)
+    for panel, (memory, title) in zip(panels, ((1, "input sample, memory A"), (2, "residue sample"))):
+        for corner, table in tables.items():
+            for current, style in zip(sorted(set(table[:, 1])), ("o-", "s--")):
+                rows = (table[:, 0] == memory) & (table[:, 1] == current)
+                shift = table[rows, 3] - table[rows, 4]
+                panel.plot(table[rows, 2] * 1e9, shift * 1e6, style, markersize=3,
+                           label=f"{corner}, input {current * 1e6:g} uA")
+        panel.set_title(title, fontsize=9)
+        panel.set_xlabel("start of the square wave (ns)")
+        panel.grid(True, alpha=0.3)
+    panels[0].set_ylabel("held current moved (uA)")
+    panels[1].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(Path(out) / "ripple.png", dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -66,6 +92,7 @@ def main(argv=None):
     try:
         transfer(run, out)
         hold(run, out)
+        ripple(run, out)
     except DataError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
