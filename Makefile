@@ -24,6 +24,7 @@ help:
 	@echo "make crossings      run the shortest bench of each block at the range crossings"
 	@echo "make core, make lvs draw si_memory; DRC, LVS, extraction and the memory benches on it"
 	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA"
+	@echo "make logic          logic bench, reset test and the OpenROAD flow of the controller"
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -63,12 +64,9 @@ crossings: setup rtl core
 	  done; \
 	done; exit $$status) 2>&1 | tee build/crossings.log
 
-build/tb_lansi_ctrl: rtl/lansi_ctrl.sv tests/rtl/tb_lansi_ctrl.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ $^
-
-test: setup rtl build/tb_lansi_ctrl
-	vvp -n build/tb_lansi_ctrl
+# the logic bench and the reset test, around the real-number model with ideal parameters
+test: setup rtl
+	$(PY) -m lansi.logic --check build/logic-test
 	$(PY) -m pytest -q tests
 
 pending:
@@ -100,8 +98,13 @@ lvs: setup rtl core
 	  signoff sim signoff/lansi.toml $$bench --corner tt --out build/lvs/$$bench || exit 1; \
 	done 2>&1 | tee build/lvs.log
 
-model logic:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# OpenROAD-flow-scripts in build/flow; fails on a negative slack or a routing violation
+logic: setup
+	$(PY) -m lansi.logic --check build/logic
+	flow/run.sh build/flow --check
 
 clean:
 	rm -rf build

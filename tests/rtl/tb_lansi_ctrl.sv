@@ -3,20 +3,31 @@
 module tb_lansi_ctrl;
 
     localparam real PERIOD = 250.0;
-    localparam real FULL_SCALE = 8.0;
+    localparam real SETTLE = 2.0;
+    localparam int RANDOM_CURRENTS = 64;
+
+    // thresholds and their images in later cycles, the range ends and beyond
+    real specials[] = '{0.0, 3.0, 5.0, 1.5, 2.5, 3.5, 3.2, 4.03, 7.8, 7.99, 8.0, 8.01, 9.0, -0.01,
+                        3.0 + 1e-9, 5.0 - 1e-9, 4.0, 6.0, 2.0 + 1.0 / 128, 0.25 / 16};
+    real last_currents[] = '{0.1, 7.9, 4.0};
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       test = 1'b0;
     logic [2:0] tstage = 3'd0;
-    logic       dig_lo = 1'b0;
-    logic       dig_hi = 1'b0;
+    logic       dig_lo, dig_hi;
     logic       samp_a, samp_b, hold_a, hold_b, conv0, test_en, valid;
     logic [6:0] code;
 
     lansi_ctrl dut (.*);
+    lansi_model model (.*);
 
-    always #(PERIOD / 2) clk = !clk;
+    // clock, which can be stopped at either level
+    logic running = 1'b1;
+    always begin
+        #(PERIOD / 2);
+        if (running) clk = !clk;
+    end
 
     integer failures = 0;
     integer checks = 0;
@@ -29,282 +40,467 @@ module tb_lansi_ctrl;
         end
     endtask
 
-    // stage model: two memories, doubler and comparators at 3 and 5 uA
-    real iin = 0.0;
-    real memory_a = 0.0, memory_b = 0.0, held;
-    logic forced = 1'b0;
-    logic [1:0] forced_digits [1:7];
+    function automatic logic near(input real value, input real expected);
+        return value > expected - 1e-9 && value < expected + 1e-9;
+    endfunction
 
-    always @* held = hold_a ? memory_a : hold_b ? memory_b : 0.0;
+    // reference transfer from the model's own parameters, noise left out
+    function automatic real stored(input real sampled);
+        return sampled + model.hold_c0 + model.hold_c1 * sampled + model.hold_c2 * sampled ** 2
+               + model.hold_c3 * sampled ** 3;
+    endfunction
 
-    // own cycle count, started by the first CONV0
-    integer cycle = -1;
-    integer conversions = 0;
-    logic frozen_expected = 1'b0;
-    logic test_armed = 1'b0;
-    integer freeze_stage = 1;
+    function automatic integer digit_of(input real held);
+        return integer'(held > model.thr_lo) + integer'(held > model.thr_hi);
+    endfunction
 
-    always @(negedge clk) begin
-        #5;
-        if (forced && cycle >= 1 && cycle <= 7)
-            {dig_hi, dig_lo} = (forced_digits[cycle] == 2) ? 2'b11 : (forced_digits[cycle] == 1) ? 2'b01 : 2'b00;
-        else begin
-            dig_lo = held > 3.0;
-            dig_hi = held > 5.0;
-        end
-        #5;
-        if (samp_a) memory_a = conv0 ? iin : 2.0 * held - 4.0 * (int'(dig_lo) + int'(dig_hi));
-        if (samp_b) memory_b = 2.0 * held - 4.0 * (int'(dig_lo) + int'(dig_hi));
+    function automatic real residue_of(input real held, input integer digit);
+        real subtracted;
+        subtracted = (digit == 2) ? model.sub2 : (digit == 1) ? model.sub1 : 0.0;
+        return model.doubler_gain * held + model.doubler_offset - subtracted;
+    endfunction
+
+    // held current in cycle 1 to 7 of a conversion of the input x
+    function automatic real stage_current(input real x, input integer stage);
+        real held;
+        held = stored(x);
+        for (int k = 1; k < stage; k++) held = stored(residue_of(held, digit_of(held)));
+        return held;
+    endfunction
+
+    function automatic integer reference_code(input real x);
+        integer sum;
+        sum = 0;
+        for (int k = 1; k <= 7; k++) sum = 2 * sum + digit_of(stage_current(x, k));
+        return (sum + 1) >> 1;
+    endfunction
+
+    logic ideal;
+    initial begin
+        #0.001;
+        ideal = model.hold_c0 == 0.0 && model.hold_c1 == 0.0 && model.hold_c2 == 0.0 && model.hold_c3 == 0.0
+                && model.doubler_gain == 2.0 && model.doubler_offset == 0.0 && model.sub1 == 4.0
+                && model.sub2 == 8.0 && model.thr_lo == 3.0 && model.thr_hi == 5.0;
+        check(model.noise == 0.0, "the parameter file has noise, so the codes cannot be predicted");
     end
 
-    function automatic integer ideal_sum(input real x);
-        integer s;
-        integer d;
-        s = 0;
-        for (int k = 1; k <= 7; k++) begin
-            d = (x > 3.0) + (x > 5.0);
-            s = 2 * s + d;
-            x = 2.0 * x - 4.0 * d;
-        end
-        return s;
-    endfunction
+    // edges and the bench's own cycle count
+    integer rises = 0;
+    realtime last_edge = 0.0;
+    realtime last_reset = -1.0;
+    always @(clk) last_edge = $realtime;
+    always @(negedge rst_n) last_reset = $realtime;
+    always @(posedge clk) rises++;
 
-    function automatic real ideal_stage(input real x, input integer stage);
-        integer d;
-        for (int k = 1; k < stage; k++) begin
-            d = (x > 3.0) + (x > 5.0);
-            x = 2.0 * x - 4.0 * d;
-        end
-        return x;
-    endfunction
+    typedef enum {NONE, NORMAL, DISCARD, TEST_RUN} kind_t;
 
-    // phase checks at four points of every cycle
-    task automatic check_phases(input string where, input logic after_fall);
-        logic even, first;
+    integer  cycle = -1;
+    kind_t   kind = NONE;
+    logic    frozen = 1'b0;
+    integer  freeze_stage = 1;
+    integer  start_due = -1;
+    integer  request_edge = -1;
+    integer  discard_due = -1;
+    integer  test_due = -1;
+    integer  freeze_due = -1;
+    integer  leave_due = -1;
+    logic    leave_pending = 1'b0;
+    real     sampled = 0.0;
+    real     frozen_current = 0.0;
+    integer  results = 0;
+    integer  valids = 0;
+    logic    checking = 1'b0;
+    logic [6:0] last_code = 7'd0;
+
+    // reset acts at once, with or without the clock
+    always @(negedge rst_n) begin
+        cycle = -1;
+        kind = NONE;
+        frozen = 1'b0;
+        last_code = 7'd0;
+    end
+
+    // input sample of the running conversion, taken as memory A opens
+    always @(posedge clk) if (conv0 === 1'b1) sampled = model.iin;
+
+    task automatic check_outputs(input string where, input logic after_fall);
+        logic even;
         even = (cycle % 2) == 0;
-        first = cycle == 0;
-        if (frozen_expected) begin
-            check(samp_a === 1'b0 && samp_b === 1'b0, {where, ": no sampling in the freeze"});
-            check(conv0 === 1'b0 && test_en === 1'b1, {where, ": freeze outputs"});
-            check(hold_a === (freeze_stage % 2 == 1) && hold_b === (freeze_stage % 2 == 0), {where, ": freeze holding memory"});
+        if (cycle < 0) begin
+            check({samp_a, samp_b, hold_a, hold_b, conv0, test_en} === 6'b0, {where, ": idle before the first conversion"});
+        end else if (frozen) begin
+            check(samp_a === 1'b0 && samp_b === 1'b0 && conv0 === 1'b0, {where, ": no sampling in the freeze"});
+            check(test_en === 1'b1, {where, ": test_en in the freeze"});
+            check(hold_a === (freeze_stage % 2 == 1) && hold_b === (freeze_stage % 2 == 0),
+                  $sformatf("%s: memory holding in the freeze at stage %0d", where, freeze_stage));
+            check(near(model.held, frozen_current) && near(model.itest, frozen_current),
+                  $sformatf("%s: held %.4f uA and itest %.4f uA in the freeze, expected %.4f uA",
+                            where, model.held, model.itest, frozen_current));
         end else begin
             check(hold_a === !even && hold_b === even, $sformatf("%s: hold in cycle %0d", where, cycle));
-            check(conv0 === first, $sformatf("%s: conv0 in cycle %0d", where, cycle));
-            check(samp_a === (first || (after_fall && even)), $sformatf("%s: samp_a in cycle %0d", where, cycle));
+            check(conv0 === (cycle == 0), $sformatf("%s: conv0 in cycle %0d", where, cycle));
+            check(samp_a === (cycle == 0 || (after_fall && even)), $sformatf("%s: samp_a in cycle %0d", where, cycle));
             check(samp_b === (after_fall && !even), $sformatf("%s: samp_b in cycle %0d", where, cycle));
-            check(test_en === 1'b0, {where, ": test_en off"});
+            check(test_en === 1'b0 && model.itest == 0.0, $sformatf("%s: test mode off in cycle %0d", where, cycle));
         end
     endtask
 
-    logic checking = 1'b0;
-
-    // the freeze is entered only in the selected cycle and left only through cycle 0
-
+    // sequence as the datasheet states it, followed at every rising edge
     always @(posedge clk) begin
         #1;
-        if (cycle < 0) begin
-            if (conv0 === 1'b1) cycle = 0;
-        end else if (frozen_expected) begin
-            if (test_en !== 1'b1) begin
-                check(!test && conv0 === 1'b1, "freeze left into cycle 0 after TEST falls");
-                frozen_expected = 1'b0;
+        if (rst_n !== 1'b1) begin
+            cycle = -1;
+            kind = NONE;
+            frozen = 1'b0;
+        end else if (rises == start_due) begin
+            check(conv0 === 1'b1, "cycle 0 starts at the third rising edge after reset");
+            cycle = 0;
+            kind = DISCARD;
+        end else if (cycle < 0) begin
+            check(conv0 === 1'b0, "no conversion before the third rising edge after reset");
+        end else if (frozen) begin
+            if (rises == leave_due) begin
+                frozen = 1'b0;
+                leave_pending = 1'b0;
                 cycle = 0;
+                kind = DISCARD;
             end
         end else begin
             cycle = (cycle + 1) % 8;
-            if (test_en === 1'b1) begin
-                check(test_armed && cycle == freeze_stage, $sformatf("freeze entered in cycle %0d", cycle));
-                frozen_expected = 1'b1;
+            if (cycle == 0) begin
+                check(valid === (kind == NORMAL), $sformatf("valid %b at the end of a %s conversion", valid, kind.name()));
+                if (rises == discard_due) kind = DISCARD;
+                else if (rises == test_due) kind = TEST_RUN;
+                else kind = NORMAL;
+            end
+            if (rises == freeze_due) begin
+                check(kind == TEST_RUN && cycle == freeze_stage, "freeze due in the test conversion's own cycle");
+                frozen = 1'b1;
+                frozen_current = stage_current(sampled, freeze_stage);
             end
         end
-        if (cycle == 0 && !frozen_expected) conversions++;
-        if (checking) check_phases("after rise", 1'b0);
-        #(PERIOD / 2 - 2);
-        if (checking) check_phases("before fall", 1'b0);
-        #2;
-        if (checking) check_phases("after fall", 1'b1);
-        #(PERIOD / 2 - 2);
-        if (checking) check_phases("before rise", 1'b1);
+
+        if (rises == request_edge && cycle >= 0 && !frozen) begin
+            discard_due = rises + 8 - cycle;
+            test_due = discard_due + 8;
+            freeze_due = test_due + freeze_stage;
+        end
+        if (frozen && leave_pending && leave_due < 0) leave_due = rises + 2;
+
+        if (valid === 1'b1) valids++;
+        if (!(cycle == 0 && !frozen)) check(valid === 1'b0, "valid only in cycle 0");
+        if (checking) check_outputs("after the rise", 1'b0);
     end
 
-    // VALID is one cycle wide and CODE moves only with it
-    logic [6:0] last_code = 7'd0;
-    integer valid_count = 0;
-    integer valid_cycle = -1;
+    always @(negedge clk) begin
+        #1;
+        if (checking && rst_n === 1'b1) check_outputs("after the fall", 1'b1);
+    end
+
+    // every output moves only just after a clock edge or as reset is asserted
+    always @(samp_a, samp_b, hold_a, hold_b, conv0, test_en, code, valid)
+        if (checking)
+            check($realtime - last_edge <= SETTLE || $realtime - last_reset <= SETTLE,
+                  "an output moved away from a clock edge");
+
+    // CODE moves only as VALID rises, and each result against the reference
     always @(posedge clk) begin
-        #2;
+        #1;
         if (valid === 1'b1) begin
-            valid_count++;
-            check(cycle == 0, $sformatf("valid in cycle %0d", cycle));
-        end else if (rst_n) begin
+            results++;
+            check(code === 7'(reference_code(sampled)),
+                  $sformatf("iin %.5f uA: code %0d, expected %0d", sampled, code, reference_code(sampled)));
+            if (ideal && sampled >= 0.0 && sampled <= 8.0)
+                check(code - sampled * 16.0 <= 1.0 && code - sampled * 16.0 >= -1.0,
+                      $sformatf("iin %.5f uA: code %0d more than 1 LSB off the ideal line", sampled, code));
+        end else if (rst_n === 1'b1 && cycle >= 0) begin
             check(code === last_code, "code held without valid");
         end
         last_code = code;
     end
 
-    task automatic wait_valid(output logic [6:0] result, input integer limit);
+    // checks of the expected events that never came
+    always @(posedge clk) begin
+        #2;
+        if (freeze_due >= 0 && rises >= freeze_due && !frozen && rst_n === 1'b1)
+            check(1'b0, $sformatf("freeze due at rising edge %0d not reached", freeze_due));
+        if (freeze_due >= 0 && rises >= freeze_due) freeze_due = -1;
+    end
+
+    // stimulus helpers
+    task automatic wait_rises(input integer count);
+        repeat (count) @(posedge clk);
+        #3;
+    endtask
+
+    task automatic wait_cycle(input integer target);
         integer n;
         n = 0;
-        while (valid !== 1'b1 && n < limit) begin
-            @(posedge clk);
-            #3;
-            n++;
-        end
-        check(valid === 1'b1, "valid within the expected time");
-        result = code;
-        @(posedge clk);
-        #3;
-        check(valid === 1'b0, "valid lasts one cycle");
+        do begin @(posedge clk); #3; n++; end while ((cycle != target || frozen) && n < 40);
+        check(cycle == target && !frozen, $sformatf("cycle %0d reached", target));
     endtask
 
-    task automatic convert_current(input real current);
-        logic [6:0] result;
-        integer expected;
-        iin = current;
-        // the first result after a change still carries the old input
-        wait_valid(result, 20);
-        wait_valid(result, 9);
-        expected = (ideal_sum(current) + 1) >> 1;
-        check(result == expected, $sformatf("iin %.3f uA: code %0d, expected %0d", current, result, expected));
-        check(result - current * 16.0 <= 1.0 && result - current * 16.0 >= -1.0,
-               $sformatf("iin %.3f uA: code %0d off the ideal line", current, result));
-    endtask
-
-    task automatic convert_digits(input integer d1, d2, d3, d4, d5, d6, d7);
-        logic [6:0] result;
-        integer s;
-        forced_digits[1] = d1; forced_digits[2] = d2; forced_digits[3] = d3; forced_digits[4] = d4;
-        forced_digits[5] = d5; forced_digits[6] = d6; forced_digits[7] = d7;
-        s = 64 * d1 + 32 * d2 + 16 * d3 + 8 * d4 + 4 * d5 + 2 * d6 + d7;
-        forced = 1'b1;
-        wait_valid(result, 20);
-        wait_valid(result, 9);
-        forced = 1'b0;
-        check(result == (s + 1) / 2, $sformatf("digit sum %0d: code %0d, expected %0d", s, result, (s + 1) / 2));
-    endtask
-
-    // test mode: discarded conversion, then freeze in cycle TSTAGE (TSTAGE 0 as 1)
-    task automatic run_test_mode(input integer select, input real current);
-        integer stage, valid_before, n;
-        real expected;
-        stage = (select == 0) ? 1 : select;
-        iin = current;
-        tstage = select;
-        freeze_stage = stage;
-        @(negedge clk);
-        test_armed = 1'b1;
-        test = 1'b1;
-        valid_before = valid_count;
-
-        // TEST takes three clocks through its synchroniser, then the running
-        // conversion ends, one is discarded, and the test run follows
-        repeat (3) @(posedge clk);
-        n = 0;
-        do begin @(posedge clk); #3; n++; end while (cycle != 0 && n < 20);
-        n = 0;
-        while (test_en !== 1'b1 && n < 40) begin @(posedge clk); #3; n++; end
-        check(test_en === 1'b1, $sformatf("tstage %0d: freeze reached", select));
-        check(n == 8 + stage, $sformatf("tstage %0d: freeze after %0d cycles, expected %0d", select, n, 8 + stage));
-        expected = ideal_stage(current, stage);
-        check(held > expected - 1e-9 && held < expected + 1e-9,
-              $sformatf("tstage %0d: held %.4f uA, expected %.4f uA", select, held, expected));
-
-        // the freeze lasts while TEST stays high
-        repeat (40) @(posedge clk);
-        #3;
-        check(test_en === 1'b1 && held > expected - 1e-9 && held < expected + 1e-9,
-              $sformatf("tstage %0d: freeze kept", select));
-        check(valid_count <= valid_before + 1, $sformatf("tstage %0d: no valid from the test run", select));
-
-        // leaving the freeze runs a discarded conversion first
-        @(negedge clk);
-        test = 1'b0;
-        test_armed = 1'b0;
-        n = 0;
-        while (test_en === 1'b1 && n < 5) begin @(posedge clk); #3; n++; end
-        check(test_en === 1'b0 && n <= 3, "freeze left within three clocks");
-        valid_before = valid_count;
-        repeat (8) @(posedge clk);
-        #3;
-        check(valid_count == valid_before, "discarded conversion after the freeze");
-    endtask
-
-    logic [6:0] result;
-    integer n;
-
-    initial begin
-        $timeformat(-9, 0, " ns", 1);
-        // outputs known and idle in reset
-        #(PERIOD * 3 + 10);
-        check(samp_a === 1'b0 && samp_b === 1'b0 && hold_a === 1'b0 && hold_b === 1'b0, "reset: phases low");
-        check(conv0 === 1'b0 && test_en === 1'b0 && valid === 1'b0 && code === 7'd0, "reset: outputs low");
-        check((^{samp_a, samp_b, hold_a, hold_b, conv0, test_en, code, valid}) !== 1'bx, "reset: no unknown");
-
-        @(negedge clk);
-        rst_n = 1'b1;
-        n = 0;
-        while (cycle != 0 && n < 4) begin @(posedge clk); #3; n++; end
-        check(cycle == 0, "first conversion starts within four clocks of reset");
-        checking = 1'b1;
-
-        // the first conversion after reset is discarded
-        iin = 3.2;
-        repeat (8) @(posedge clk);
-        #3;
-        check(valid_count == 0, "no valid from the discarded conversion");
-        check(valid === 1'b0, "no valid at the end of the discarded conversion");
-        repeat (8) @(posedge clk);
-        #3;
-        check(valid === 1'b1 && code == 7'd51, $sformatf("3.2 uA gives 51, got %0d", code));
-
-        // known digit sequences
-        convert_digits(0, 0, 0, 0, 0, 0, 0);
-        convert_digits(2, 2, 2, 2, 2, 2, 2);
-        convert_digits(1, 0, 1, 2, 1, 0, 1);
-        convert_digits(0, 0, 0, 0, 0, 0, 1);
-        convert_digits(0, 0, 0, 0, 0, 1, 1);
-        convert_digits(2, 0, 0, 0, 0, 0, 0);
-        convert_digits(0, 2, 2, 2, 2, 2, 2);
-        convert_digits(1, 1, 1, 1, 1, 1, 1);
-
-        // currents through the stage model
-        convert_current(0.0);
-        convert_current(0.2);
-        convert_current(3.2);
-        convert_current(4.03);
-        convert_current(7.8);
-        convert_current(7.99);
-        for (int i = 0; i < 16; i++) convert_current(0.2 + 7.6 * i / 15.0);
-
-        // test mode at every stage select, with a second TEST edge each time
-        run_test_mode(0, 3.2);
-        run_test_mode(1, 6.1);
-        run_test_mode(3, 1.7);
-        run_test_mode(7, 5.3);
-        run_test_mode(4, 2.9);
-        convert_current(2.5);
-
-        // reset in the middle of a conversion
-        repeat (3) @(posedge clk);
-        #20;
-        checking = 1'b0;
+    task automatic assert_reset;
         rst_n = 1'b0;
         #1;
-        check(samp_a === 1'b0 && samp_b === 1'b0 && hold_a === 1'b0 && hold_b === 1'b0 && test_en === 1'b0,
-               "asynchronous reset clears the phases");
-        check(code === 7'd0 && valid === 1'b0, "asynchronous reset clears the result");
+        check({samp_a, samp_b, hold_a, hold_b, conv0, test_en} === 6'b0, "reset clears the phases at once");
+        check(code === 7'd0 && valid === 1'b0, "reset clears the result at once");
+        request_edge = -1;
+        discard_due = -1;
+        test_due = -1;
+        freeze_due = -1;
+        leave_due = -1;
+        leave_pending = 1'b0;
+    endtask
 
+    task automatic release_reset;
+        rst_n = 1'b1;
+        start_due = rises + 3;
+        if (test === 1'b1) request_edge = start_due + 1;
+    endtask
+
+    // each current is set just after cycle 0 starts and sampled as it ends
+    real currents[$];
+
+    task automatic convert(input real x);
+        @(posedge clk);
+        #3;
+        while (cycle != 0 || frozen) begin @(posedge clk); #3; end
+        model.iin = x;
+    endtask
+
+    task automatic convert_all();
+        integer counted;
+        counted = 0;
+        foreach (currents[i]) begin
+            convert(currents[i]);
+            if (i == 0) counted = results;
+        end
+        wait_cycle(0);
+        check(results - counted == currents.size(),
+              $sformatf("%0d results for %0d currents", results - counted, currents.size()));
+    endtask
+
+    task automatic convert_one(input real x);
+        currents = {};
+        currents.push_back(x);
+        convert_all();
+    endtask
+
+    // TEST rises a given time after the rising edge that starts a given cycle
+    task automatic raise_test(input integer select, input integer in_cycle, input real delay);
+        wait_cycle(in_cycle);
+        #(delay - 3.0);
+        tstage = select;
+        freeze_stage = (select == 0) ? 1 : select;
+        test = 1'b1;
+        request_edge = rises + 2;
+    endtask
+
+    task automatic lower_test;
+        test = 1'b0;
+        leave_pending = 1'b1;
+        leave_due = -1;
+    endtask
+
+    task automatic test_run(input integer select, input real x, input integer in_cycle, input real delay);
+        model.iin = x;
+        raise_test(select, in_cycle, delay);
+
+        // TSTAGE counts only at TEST's edge, and the freeze holds while TEST stays high
+        wait_rises(4);
+        tstage = ~tstage;
+        wait_rises(26);
+        check(frozen && test_en === 1'b1, $sformatf("tstage %0d: frozen", select));
+        wait_rises(20);
+        check(frozen && test_en === 1'b1, $sformatf("tstage %0d: freeze kept", select));
+        lower_test;
+        wait_rises(4);
+        check(!frozen && test_en === 1'b0, $sformatf("tstage %0d: freeze left", select));
+    endtask
+
+    // the clock stops at its present level, or at the next edge to the other one
+    task automatic stop_clock(input logic level, input real length);
+        if (clk !== level) @(clk);
+        #1;
+        running = 1'b0;
+        #(length);
+        check(clk === level, "clock stopped at the chosen level");
+    endtask
+
+    // restarts on the half-period grid, so the first half period is never short
+    task automatic start_clock;
+        running = 1'b1;
+    endtask
+
+    task automatic expect_code(input real x, input string what);
+        check(valid === 1'b1 && sampled == x && code === 7'(reference_code(x)),
+              $sformatf("%s: valid %b, code %0d for %.4f uA, expected %0d for %.4f uA",
+                        what, valid, code, sampled, reference_code(x), x));
+    endtask
+
+    real frozen_held;
+    integer seed = 7;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 1);
+
+        // reset by its edge, then held over three clock rises
+        #2;
+        assert_reset;
+        wait_rises(3);
+        check({samp_a, samp_b, hold_a, hold_b, conv0, test_en, valid} === 7'b0 && code === 7'd0,
+              "outputs low in reset");
+        @(negedge clk);
+        release_reset;
+        checking = 1'b1;
+        model.iin = 3.2;
+        wait_rises(3);
+        check(cycle == 0 && conv0 === 1'b1, "first conversion running");
+        wait_cycle(0);
+        check(valid === 1'b0, "first conversion after reset discarded");
+        wait_cycle(0);
+        check(valid === 1'b1 && code === 7'd51, $sformatf("3.2 uA gives 51, got %0d", code));
+
+        // currents on a grid of 1/32 uA, past both ends of the range
+        currents = {};
+        for (int k = -8; k <= 264; k++) currents.push_back(k / 32.0);
+        convert_all();
+
+        // thresholds, their images in later cycles, and fixed-seed random currents
+        currents = {};
+        foreach (specials[i]) currents.push_back(specials[i]);
+        for (int i = 0; i < RANDOM_CURRENTS; i++) currents.push_back($dist_uniform(seed, 0, 8000000) / 1.0e6);
+        convert_all();
+
+        // test mode at every TSTAGE, TEST arriving in each cycle, early and late in it
+        for (int select = 0; select < 8; select++) begin
+            test_run(select, 0.3 + 0.93 * select, select, 20.0);
+            wait_rises(8);
+            convert_one(1.7);
+        end
+        for (int in_cycle = 0; in_cycle < 8; in_cycle++) begin
+            test_run(7 - in_cycle, 7.6 - 0.9 * in_cycle, in_cycle, 200.0);
+            wait_rises(8);
+            convert_one(2.9);
+        end
+
+        // a new TEST edge during the conversion discarded after a freeze runs the test again
+        test_run(3, 6.1, 0, 20.0);
+        model.iin = 2.2;
+        tstage = 3'd5;
+        freeze_stage = 5;
+        test = 1'b1;
+        request_edge = rises + 2;
+        wait_rises(40);
+        check(frozen && test_en === 1'b1, "second TEST edge: frozen again");
+        lower_test;
+        wait_rises(12);
+        convert_one(5.3);
+
+        // reset in the middle of conversions, before, near and after the fall
+        for (int i = 0; i < 3; i++) begin
+            wait_cycle(3 * i);
+            #(40.0 + 70.0 * i);
+            assert_reset;
+            #(PERIOD * 1.3);
+            release_reset;
+            model.iin = 0.6 + 2.1 * i;
+            wait_rises(3);
+            wait_cycle(0);
+            check(valid === 1'b0, "first conversion after a reset discarded");
+            wait_cycle(0);
+            expect_code(0.6 + 2.1 * i, "result after a reset");
+        end
+
+        // reset in a freeze, first with TEST falling during it, then with TEST held high
+        model.iin = 4.4;
+        raise_test(4, 2, 20.0);
+        wait_rises(30);
+        check(frozen, "frozen before the reset");
+        assert_reset;
+        test = 1'b0;
+        #(PERIOD * 2);
+        release_reset;
+        wait_rises(19);
+        expect_code(4.4, "normal conversion after a reset in the freeze");
+        model.iin = 5.5;
+        raise_test(2, 5, 20.0);
+        wait_rises(30);
+        check(frozen, "frozen before the second reset");
+        assert_reset;
+        #(PERIOD * 2);
+        release_reset;
+        wait_rises(30);
+        check(frozen && test_en === 1'b1, "TEST held high through reset runs the test again");
+        lower_test;
+        wait_rises(12);
+        convert_one(1.1);
+
+        // clock stopped low, high and in cycle 0, then restarted
+        wait_cycle(0);
+        model.iin = 6.6;
+        wait_cycle(3);
+        stop_clock(1'b0, 20000.0);
+        start_clock;
+        wait_cycle(0);
+        expect_code(6.6, "across a stop low in cycle 3");
+        model.iin = 0.9;
+        wait_cycle(6);
+        stop_clock(1'b1, 20000.0);
+        start_clock;
+        wait_cycle(0);
+        expect_code(0.9, "across a stop high in cycle 6");
+        model.iin = 7.3;
+        stop_clock(1'b1, 5000.0);
+        start_clock;
+        wait_cycle(0);
+        expect_code(7.3, "across a stop in cycle 0, while memory A samples");
+
+        // clock stopped in a freeze while TEST falls, then reset while it is stopped
+        model.iin = 3.7;
+        raise_test(6, 1, 20.0);
+        wait_rises(30);
+        check(frozen, "frozen before the stop");
+        frozen_held = model.held;
+        stop_clock(1'b0, 2000.0);
+        lower_test;
+        #2000.0;
+        check(test_en === 1'b1 && model.held == frozen_held, "freeze kept while the clock is stopped");
+        start_clock;
+        wait_rises(4);
+        check(!frozen && test_en === 1'b0, "freeze left after the clock restarts");
+        wait_rises(20);
+        stop_clock(1'b1, 1000.0);
+        assert_reset;
+        #1000.0;
+        release_reset;
+        #1000.0;
+        start_clock;
+        model.iin = 2.6;
+        wait_rises(3);
+        check(cycle == 0 && conv0 === 1'b1, "conversion starts at the third rising edge after a stopped reset");
+        wait_cycle(0);
+        wait_cycle(0);
+        expect_code(2.6, "after a reset with the clock stopped");
+        currents = {};
+        foreach (last_currents[i]) currents.push_back(last_currents[i]);
+        convert_all();
+
+        checking = 1'b0;
+        $display("results = %0d", results);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
-        if (failures != 0) $fatal(1, "controller bench failed");
         $finish;
     end
 
     initial begin
-        #(PERIOD * 3000);
-        $display("FAIL: time-out");
+        #(PERIOD * 20000);
+        $display("FAIL %t: time-out", $time);
+        $display("results = %0d", results);
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures + 1);
-        $fatal(1, "controller bench timed out");
+        $finish;
     end
 
 endmodule
