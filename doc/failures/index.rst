@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note in this folder records one thing that did not work during design, with its cause and the fix or
-the reason that it is still open. Every figure in these notes comes from an ngspice simulation
+the reason that it is still open. Every figure in the notes on the analog blocks comes from an ngspice simulation
 made on 2026-12-23 while designing, of the schematic or, where the note says so, with si_memory extracted
 from its layout. Most were made with the committed benches through signoff
 sim at the corner that the note names. The doubler and comparator figures also come from design benches of
@@ -11,6 +11,8 @@ the residue taken by a diode-connected memory), and the whole-circuit figures fr
 benches with the circuit as it stood then.
 The supply-ripple attempts also split the supply in copies of the ripple testbench that are not
 committed, with one group of blocks on a second, quiet source of the same voltage.
+The notes on the controller's flow come from runs of OpenROAD-flow-scripts through flow/run.sh, made on
+2026-12-24.
 
 .. toctree::
    :glob:

@@ -108,7 +108,6 @@ module tb_lansi_ctrl;
     real     sampled = 0.0;
     real     frozen_current = 0.0;
     integer  results = 0;
-    integer  valids = 0;
     logic    checking = 1'b0;
     logic [6:0] last_code = 7'd0;
 
@@ -187,7 +186,6 @@ module tb_lansi_ctrl;
         end
         if (frozen && leave_pending && leave_due < 0) leave_due = rises + 2;
 
-        if (valid === 1'b1) valids++;
         if (!(cycle == 0 && !frozen)) check(valid === 1'b0, "valid only in cycle 0");
         if (checking) check_outputs("after the rise", 1'b0);
     end

@@ -97,12 +97,14 @@ A value above 8 uA is converted and reported as clipped at full scale.
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
 | `make lvs` | `signoff run signoff/si_memory.toml` (DRC, LVS, extraction, hold on the extracted cell), then hold, cft, ripple and fvf at tt on the extracted cell |
 | `make crossings` | the shortest bench of each block at the range crossings of doc/crossings.rst, outside CI (about 20 runs) |
-| `make model`, `make logic` | not built yet, so each stops with a message |
+| `make logic` | the logic testbench and the reset test around the model with ideal parameters, then the OpenROAD flow of the controller in build/flow; fails on any failure, unknown output, negative slack or routing violation |
+| `make model` | not built yet, so it stops with a message |
 
 ## Tools
 
 The project needs ngspice 45 with OSDI, Icarus Verilog, KLayout with its Python module, Python 3.11 with
-venv, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only a
+venv, the IHP SG13G2 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and a
+system Python that has the yaml module, and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending.
 
@@ -113,7 +115,8 @@ signoff/pending.
 | circuits/ | one ngspice subcircuit a leaf cell, and the analog top lansi.spice |
 | benches/ | ngspice decks, one a bench |
 | rtl/ | the conversion controller |
+| flow/ | the OpenROAD-flow-scripts set-up of the controller and flow/run.sh, which runs it and prints its figures |
 | lansi/ | Python measurement code used by the benches' post scripts, and the `make typ` front end |
-| tests/ | pytest tests, the controller testbench, tests/cases/ and tests/fixtures/ |
+| tests/ | pytest tests, the logic testbench and reset test (tests/rtl/), tests/cases/ and tests/fixtures/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, the design review and one note a design failure (doc/failures/) |
