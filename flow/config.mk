@@ -6,7 +6,7 @@ export VERILOG_FILES = $(LANSI_ROOT)/rtl/lansi_ctrl.sv
 export SDC_FILE = $(LANSI_ROOT)/flow/constraint.sdc
 export SYNTH_HIERARCHICAL = 0
 
-# timed and repaired at both library corners, slow for setup and fast for hold
+# timed and repaired with the slow and fast libraries
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -23,7 +23,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # The tree builder's own repair is skipped. The timing repair runs after it from
-# post_cts.tcl, which marks the clocks propagated and reads the constraints again.
+# post_cts.tcl, which reads the constraints again with the clocks propagated. The flow
+# has unset SDC_FILE by then, so the path is passed as LANSI_SDC.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LANSI_ROOT)/flow/post_cts.tcl
 export LANSI_SDC = $(SDC_FILE)

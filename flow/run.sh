@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# OpenROAD flow of lansi_ctrl on the kit's cells; prints setup and hold slack and route violations
+# OpenROAD flow of lansi_ctrl in a folder of its own, with its figures printed at the end
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -144,7 +144,7 @@ module tb_lansi_ctrl;
         end
     endtask
 
-    // sequence as the datasheet states it, followed at every rising edge
+    // expected sequence, followed at every rising edge
     always @(posedge clk) begin
         #1;
         if (rst_n !== 1'b1) begin
