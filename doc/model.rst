@@ -139,6 +139,14 @@ budget, which is why enob falls short (see the note "Sampled noise above its bud
 doubler gain spreads by 0.36% one sigma over the eight samples at tt, 0.28% at ss_cold and 0.68% at
 ff_hot, and the digit sources move by up to 5.5%, both together.
 
+The planted fault tests/faults/digit_source_wide.patch draws the doubler's high digit source 8.5 um
+wide instead of 8 um, so that sub2 rose from 8.053 to 8.286 uA at tt. On a patched copy the bench gave
+a DNL of 1.16 LSB at tt without mismatch and 0.44 to 1.20 LSB over the eight samples at tt, three of them
+above the limit, so the dnl row fails. A doubler output unit drawn 6% smaller (gain 1.994, about -1.5%)
+gave only 0.36 LSB at tt without mismatch, because in the 7-bit code a gain error of -0.75% costs about
+0.23 LSB of DNL (ideal comparators, the model and a separate calculation agreeing), and was not kept as
+the fault.
+
 `make model` runs the bench at tt, and lansi/model_report.py draws the model's transfer and linearity
 from its ramp into doc/img/:
 
