@@ -23,7 +23,7 @@ help:
 	@echo "make mc             run the transistor benches over the fixed-seed mismatch samples"
 	@echo "make crossings      run the shortest bench of each block at the range crossings"
 	@echo "make core, make lvs draw si_memory; DRC, LVS, extraction and the memory benches on it"
-	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA"
+	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA, every corner"
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -83,10 +83,12 @@ signoff: setup rtl core
 
 check: test pending signoff
 
-testmode: setup rtl
-	set -o pipefail; for current in 1e-6 4e-6 7e-6; do \
-	  signoff sim benches/make.toml testmode --corner tt --at iin=$$current || exit 1; \
-	done 2>&1 | tee build/testmode.log
+# nine runs of 17 to 22 minutes, three at a time
+testmode: setup rtl core
+	@mkdir -p build; set -o pipefail; ( \
+	  signoff sim benches/make.toml testmode -j 3 --corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6 \
+	    --out build/testmode && $(PY) -m lansi.testmode build/testmode \
+	) 2>&1 | tee build/testmode.log
 
 core:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/si_memory.py

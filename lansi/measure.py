@@ -72,6 +72,16 @@ def test_pin_error(held, test):
     return float(np.max(100.0 * np.abs(t - h) / np.abs(h)))
 
 
+def droop(time, current, span=100e-6):
+    """Change of a current from its first to its last reading, scaled to span, in A."""
+    t, i = _pair(time, current, ("time", "current"))
+    if t.size < 2:
+        raise ValueError("droop needs at least two readings")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("droop needs readings at rising times")
+    return float((i[-1] - i[0]) * span / (t[-1] - t[0]))
+
+
 def phase_margin(frequency, loop_gain):
     """180 degrees plus the phase of T where |T| first falls through 1.
 

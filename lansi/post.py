@@ -8,6 +8,8 @@ from . import measure
 from .datafile import DataError, read_table
 
 CONVERSIONS = 16
+# Mm of memory A in the extracted si_memory, probed by the testmode bench
+MEMORY_DEVICE = ("x42", ["vs", "g", "x", "vs"], "sg13_lv_pmos")
 DOUBLER_LOOPS = [
     f"doubler_{load}_{loop}_{current}.dat"
     for current in ("2u", "8u", "14u")
@@ -86,6 +88,47 @@ def testpin(folder):
     return {"error_pct": measure.test_pin_error(table[:, 0], table[:, 1])}
 
 
+def testmode(folder):
+    path = folder / "testmode.dat"
+    table = read_table(path, 4)
+    if len(table) < 2:
+        raise DataError(f"{path}: need at least two readings")
+    after, iin, itest, held = table.T
+    if np.any(np.diff(after) <= 0) or after[0] <= 0:
+        raise DataError(f"{path}: the times after the freeze must be positive and rise")
+    if np.ptp(iin) != 0 or iin[0] <= 0:
+        raise DataError(f"{path}: expected one positive input current")
+    _check_memory_device(folder / "cells.spice")
+    return {
+        "error_pct": measure.test_pin_error(held, itest),
+        "iin_error_pct": measure.test_pin_error(iin, itest),
+        "droop_na_per_100us": 1e9 * measure.droop(after, itest),
+        "held_droop_na_per_100us": 1e9 * measure.droop(after, held),
+        "itest_ua": 1e6 * itest[0],
+        "held_ua": 1e6 * held[0],
+        "window_start_us": 1e6 * after[0],
+        "window_end_us": 1e6 * after[-1],
+    }
+
+
+def _check_memory_device(path):
+    if not path.is_file():
+        raise DataError(f"{path}: missing, so the probed memory device cannot be checked")
+    name, nets, model = MEMORY_DEVICE
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "si_memory"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words[:1] == [name]:
+            if words[1:5] != nets or words[5:6] != [model]:
+                raise DataError(f"{path}: {name} of si_memory is '{line.strip()}', not Mm ({' '.join(nets)} {model})")
+            return
+    raise DataError(f"{path}: no device {name} in si_memory, so the held current was not probed on Mm")
+
+
 def adc16(folder):
     table = read_table(folder / "adc16.dat", 2, rows=CONVERSIONS)
     current, code = table[:, 0], table[:, 1]
@@ -117,6 +160,7 @@ BENCHES = {
     "testpin": testpin,
     "adc16": adc16,
     "convert": convert,
+    "testmode": testmode,
 }
 
 

@@ -139,3 +139,25 @@ def test_measures_reject_bad_input():
         measure.inl_best_fit([1e-6, 1e-6, 1e-6], [1, 2, 3])
     with pytest.raises(ValueError):
         measure.ripple_shift([], [])
+
+
+def test_droop_of_a_straight_line():
+    time = np.array([1e-6, 5e-6, 10e-6, 20e-6])
+    assert measure.droop(time, 4e-6 + 0.2e-3 * time) == pytest.approx(20e-9)
+    assert measure.droop(time, 4e-6 - 0.2e-3 * time) == pytest.approx(-20e-9)
+    assert measure.droop(time, 4e-6 - 0.2e-3 * time, span=50e-6) == pytest.approx(-10e-9)
+
+
+def test_droop_takes_the_end_readings():
+    time = np.array([0.5e-6, 10e-6, 50e-6, 100.5e-6])
+    current = np.array([4e-6, 4.005e-6, 3.99e-6, 4.002e-6])
+    assert measure.droop(time, current) == pytest.approx(2e-9)
+
+
+def test_droop_needs_two_rising_times():
+    with pytest.raises(ValueError):
+        measure.droop([1e-6], [4e-6])
+    with pytest.raises(ValueError):
+        measure.droop([1e-6, 1e-6], [4e-6, 5e-6])
+    with pytest.raises(ValueError):
+        measure.droop([2e-6, 1e-6], [4e-6, 5e-6])

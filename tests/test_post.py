@@ -221,3 +221,88 @@ def test_read_table_skips_comments(tmp_path):
     assert read_table(path, 2).tolist() == [[1, 2], [3, 4]]
     with pytest.raises(DataError):
         read_table(path, 3)
+
+
+MEMORY_CELLS = """.subckt si_memory VDDA VSS D HIN RES VREF VCP VFB VFBC SMP SMPB HLD HLDB JN JNB
+X13 y3 gr vs vs sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=0.3u pre_layout=0
+X42 vs g x vs sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=0.3u pre_layout=0
+.ends si_memory
+"""
+
+
+def readings_text(iin=1e-6, itest=None, held=None):
+    after = np.array([0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6])
+    if held is None:
+        held = iin + 50e-9 + 0.2e-3 * after
+    if itest is None:
+        itest = held * 1.01
+    lines = ["# after_freeze_s iin_A itest_A held_A"]
+    lines += [f"{a:.6e} {iin:.6e} {t:.9e} {h:.9e}" for a, t, h in zip(after, itest, held)]
+    return "\n".join(lines) + "\n"
+
+
+def test_testmode_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    write(tmp_path, "testmode.dat", readings_text())
+    status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+    assert status == 0
+    values = figures(output.out)
+    assert values["error_pct"] == pytest.approx(1.0, rel=1e-6)
+    # the last reading is 1.01 (1 uA + 70 nA)
+    assert values["iin_error_pct"] == pytest.approx(100 * (1.01 * 1.07e-6 - 1e-6) / 1e-6, rel=1e-6)
+    assert values["droop_na_per_100us"] == pytest.approx(1.01 * 20, rel=1e-6)
+    assert values["held_droop_na_per_100us"] == pytest.approx(20, rel=1e-6)
+    assert values["window_start_us"] == pytest.approx(0.5)
+    assert values["window_end_us"] == pytest.approx(100)
+
+
+def test_testmode_worst_reading_in_either_direction(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    held = np.full(8, 4e-6)
+    for low, high in ((0.97, 1.02), (1.02, 0.97)):
+        itest = held.copy()
+        itest[1] *= low
+        itest[5] *= high
+        write(tmp_path, "testmode.dat", readings_text(4e-6, itest, held))
+        status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+        values = figures(output.out)
+        assert values["error_pct"] == pytest.approx(3, rel=1e-6)
+        assert values["iin_error_pct"] == pytest.approx(3, rel=1e-6)
+    # a falling current droops with a negative sign
+    write(tmp_path, "testmode.dat", readings_text(4e-6, held - 0.1e-3 * np.arange(8) * 1e-6, held))
+    status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+    assert figures(output.out)["droop_na_per_100us"] < 0
+
+
+@pytest.mark.parametrize("cells, message", [
+    (None, "missing"),
+    (MEMORY_CELLS.replace("X42 vs g x vs", "X42 y3 gr vs vs"), "not Mm"),
+    (MEMORY_CELLS.replace("X42", "X41"), "no device x42"),
+])
+def test_testmode_checks_the_probed_device(tmp_path, monkeypatch, capsys, cells, message):
+    if cells is not None:
+        write(tmp_path, "cells.spice", cells)
+    write(tmp_path, "testmode.dat", readings_text())
+    status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    ("5e-7 1e-6 1e-6\n", "columns"),
+    ("5e-7 1e-6 1e-6 1e-6\n", "two readings"),
+    ("5e-7 1e-6 1e-6 1e-6\n5e-7 1e-6 1e-6 1e-6\n", "rise"),
+    ("5e-7 1e-6 1e-6 1e-6\n1e-6 4e-6 1e-6 1e-6\n", "one positive input"),
+    ("5e-7 1e-6 1e-6 1e-6\n1e-6 1e-6 nan 1e-6\n", "non-finite"),
+])
+def test_testmode_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message):
+    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    if text is not None:
+        write(tmp_path, "testmode.dat", text)
+    status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""

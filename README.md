@@ -93,7 +93,7 @@ A value above 8 uA is converted and reported as clipped at full scale.
 | `make check` | build, tests, open items, sign-off |
 | `make corners` | every transistor bench at tt, ss_cold and ff_hot |
 | `make mc` | the memory and test-pin benches over eight fixed-seed mismatch samples |
-| `make testmode` | what a tester reads from ITEST in test mode at 1, 4 and 7 uA (about 17 minutes) |
+| `make testmode` | what a tester reads from ITEST in test mode at 1, 4 and 7 uA at tt, ss_cold and ff_hot, with si_memory extracted, printed as a table at the end (nine runs, three at a time, about an hour) |
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
 | `make lvs` | `signoff run signoff/si_memory.toml` (DRC, LVS, extraction, hold on the extracted cell), then hold, cft, ripple and fvf at tt on the extracted cell |
 | `make crossings` | the shortest bench of each block at the range crossings of doc/crossings.rst, outside CI (about 20 runs) |
