@@ -98,10 +98,50 @@ once every 2 us, and CODE holds until the next VALID.
 Test mode
 ---------
 
+In test mode the conversion stops in one cycle with that cycle's memory holding, and the test mirror
+copies the held stage current into ITEST, so that a tester can read a stage current as a DC current.
+
 A rising edge of TEST latches TSTAGE. The running conversion finishes, one discarded conversion runs, and
 the next conversion stops in cycle TSTAGE (1 for TSTAGE = 0) with that cycle's memory holding and the test
-mirror on. The freeze lasts while TEST stays high. A tester reads ITEST into a pin held at 0.6 V. When TEST
-falls one discarded conversion runs and normal conversion resumes.
+mirror on. The freeze starts at the rising edge of CLK that begins that cycle and lasts while TEST stays
+high. CLK keeps running during the freeze. When TEST falls one discarded conversion runs and normal
+conversion resumes, and a new rising edge of TEST repeats the sequence.
+
+In cycle 1 memory A holds the input sample, so with TSTAGE = 1 ITEST is IIN as the memory holds it,
+including the memory's hold error and the error of the standing currents. In a later cycle ITEST shows the
+residue held in that cycle.
+
+A tester takes these steps:
+
+1. It holds ITEST at 0.6 V and measures the current that it sources into the pin.
+2. It applies IIN, runs CLK at 4 MHz and releases RST_N.
+3. It sets TSTAGE and raises TEST.
+4. It reads ITEST inside the read window after the freeze.
+5. It lowers TEST.
+
+The freeze starts on rising edge 11 + k to 18 + k of CLK, counting the first edge that samples TEST high
+as edge 1, where k is the stage that TSTAGE selects. The edge depends on the cycle of the running
+conversion in which TEST arrives. This follows from the controller's sequence, and only one arrival has been simulated (the
+testmode bench, with the freeze at 5.10 us). For TSTAGE = 1 at 4 MHz the freeze therefore starts 2.75 to
+4.75 us after TEST rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read window
+     - Value
+   * - start, after the freeze
+     - 0.5 us
+   * - end, after the freeze
+     - 100 us
+   * - the same after TEST rises, TSTAGE = 1 at 4 MHz, wherever TEST arrives
+     - 5.25 to 102.75 us
+
+Inside the window ITEST follows the held current, and both move by the droop given under Performance.
+The drift is not linear. During the first 10 to 20 us of the freeze the held current settles by up to
+12 nA, and after that it changes at a steady rate. In the same time VREF and VCP return to their DC levels
+from the load of the running conversion, as the design failure note "Test-mode droop taken from a 20 us
+record" describes. ITEST outside the window has not been simulated.
 
 Blocks
 ------
@@ -247,9 +287,13 @@ one (a hand argument; no bench). No block is self-biased: every standing current
 The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and at bcs)
 are in doc/crossings.rst.
 
-Test mode figures (make testmode, TSTAGE = 1, schematic, starting with the bootstrap capacitors
-discharged), from the circuit before the supply-ripple work; make testmode has not been run on this
-revision:
+The test-mode figures come from make testmode on 2026-12-24, which ran signoff sim benches/make.toml
+testmode -j 3 --corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6, one run a corner and current. Each run has
+TSTAGE = 1 and starts with the bootstrap capacitors of both memories discharged, the state after a long
+freeze or reset. si_memory is extracted and the other blocks are schematic. ITEST and the held current are
+each read at eight times from 0.5 to 100 us after the freeze, averaged over one clock period. The errors
+are the worst of the eight readings, and the droop is the change of ITEST from the first reading to the
+last, scaled to 100 us.
 
 .. list-table::
    :header-rows: 1
@@ -261,28 +305,56 @@ revision:
      - ITEST droop (nA per 100 us)
    * - 1 uA
      - tt
-     - 1.55
-     - 3.58
-     - +24.6
+     - 1.51
+     - 6.36
+     - +16.1
    * - 4 uA
      - tt
      - 0.45
-     - 0.43
-     - +3.1
+     - 0.71
+     - +2.0
    * - 7 uA
      - tt
      - 0.32
-     - 0.38
-     - -22.6
+     - 0.53
+     - -10.3
+   * - 1 uA
+     - ss_cold
+     - 0.02
+     - 2.76
+     - +9.1
    * - 4 uA
      - ss_cold
      - 0.10
-     - 0.62
-     - -6.8
+     - 0.35
+     - +2.6
+   * - 7 uA
+     - ss_cold
+     - 0.14
+     - 1.05
+     - -6.5
+   * - 1 uA
+     - ff_hot
+     - 1.76
+     - 10.6
+     - +31.9
+   * - 4 uA
+     - ff_hot
+     - 0.04
+     - 2.05
+     - +2.3
+   * - 7 uA
+     - ff_hot
+     - 0.004
+     - 0.50
+     - -31.8
 
-The held current sits about 50 nA above J + IIN at 1 uA, because the memory's hold error and the two
-standing currents do not cancel exactly, so ITEST is a copy of the held stage current rather than of IIN.
-ff_hot has not been run on the final circuit.
+ITEST stays within 1.76 % of the held current at every corner, against the 2 % of the specification's
+test-pin row. Against IIN the error is largest at 1 uA, because the held current there sits 64 nA (tt),
+19 nA (ss_cold) and 93 nA (ff_hot) above IIN at the first reading and the droop adds to it, so ITEST is a
+copy of the held stage current rather than of IIN. The discarded conversion recharges the bootstrap
+capacitors before the test conversion samples. By then the capacitor of memory A's sampling switch holds
+1.026 to 1.030 V at tt, 0.990 to 0.993 V at ss_cold and 1.053 to 1.059 V at ff_hot.
 
 Verification
 ------------
