@@ -80,7 +80,7 @@ xpv TPC TPC VDDA VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 xkp TPC VDDA cap_cmim w=20u l=20u $ holds the cascode line against the residue node's swing at the join
 
 * standing source J plus twice the shift current
-xpjm pj IBP VDDA VDDA sg13_lv_pmos w=16.3u l=2u ng=4 as=2.95p ad=2.95p ps=34.9u pd=34.9u $ 8.15 uA, the output units' 2.025 times J plus the shift, less J
+xpjm pj IBP VDDA VDDA sg13_lv_pmos w=16.45u l=2u ng=4 as=2.98p ad=2.98p ps=35.2u pd=35.2u $ 8.225 uA: 2.025 times J plus the shift, less J, and 75 nA more, which centres the code offset at tt
 xpjc RES TPC pj VDDA sg13_lv_pmos w=16u l=2u ng=4 as=2.9p ad=2.9p ps=34.3u pd=34.3u $ cascode
 
 * digit sources
