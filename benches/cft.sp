@@ -24,8 +24,11 @@ vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clks clk 1k
 * The bootstrap plates float in the operating point while a switch is on, so the memory starts
 * holding with both held gates set, and a first sample from 3 ns to 20 ns gives the follower its state.
-.param gric=0.6
-.ic v(xmem.g)=0.6 v(xmem.gr)={gric}
+* Both held gates start at 0.68 V, in the middle of the levels (0.64 to 0.72 V) at which the first
+* operating point converged at every corner and mismatch sample; 0.6 V failed at ss_cold.
+.param gstart=0.68
+.param gric={gstart}
+.ic v(xmem.g)={gstart} v(xmem.gr)={gric}
 vsa sas sai pulse(0 {vddd} 125n 1n 1n 124n {period})
 vsi sai 0 pwl(0 0 2n 0 3n {vddd} 20n {vddd} 21n 0)
 rsa sas samp_a 1k
@@ -80,9 +83,7 @@ rtie xmem.gr vref {rtie}
 
 .control
 * Vref's filter needs microseconds, so the follower gate starts at the reference that a first
-* operating point finds with the switches open. That first operating point starts GR at the
-* level of G: starting it 0.1 V away from the follower's own level left no solution in some
-* mismatch samples, and a plain operating point without the held-gate levels has none in others.
+* operating point finds with the switches open.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop
