@@ -12,8 +12,8 @@ benches/crossings.toml:
   wcs or at bcs
 
 The figures below come from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`,
-the command that `make crossings` runs, on the circuit of this revision with si_memory extracted, run
-on 2026-12-23. convert converts 3.2 uA on the whole circuit; the other benches are those
+the command that `make crossings` runs, with si_memory extracted, run on 2026-12-23 on the circuit of
+commit e9af8c0, before the doubler's output units and standing source were resized for a gain of 2.025. convert converts 3.2 uA on the whole circuit; the other benches are those
 of the sign-off.
 
 .. list-table::

@@ -65,7 +65,8 @@ Pins
      - test mode request, acting on its rising edge
    * - TSTAGE[2:0]
      - input
-     - the cycle whose held current ITEST shows, latched at TEST's rising edge
+     - the cycle whose held current ITEST shows, latched when the rising edge of TEST has passed the
+       controller's synchroniser, two clock edges after it
    * - CODE[6:0]
      - output
      - last result, updated with VALID
@@ -101,7 +102,7 @@ Test mode
 In test mode the conversion stops in one cycle with that cycle's memory holding, and the test mirror
 copies the held stage current into ITEST, so that a tester can read a stage current as a DC current.
 
-A rising edge of TEST latches TSTAGE. The running conversion finishes, one discarded conversion runs, and
+A rising edge of TEST latches TSTAGE two clock edges later, once it has passed the synchroniser. The running conversion finishes, one discarded conversion runs, and
 the next conversion stops in cycle TSTAGE (1 for TSTAGE = 0) with that cycle's memory holding and the test
 mirror on. The freeze starts at the rising edge of CLK that begins that cycle and lasts while TEST stays
 high. CLK keeps running during the freeze. When TEST falls one discarded conversion runs and normal
@@ -176,116 +177,318 @@ Blocks
    * - testmirror
      - cascoded copy of the held stage current into ITEST while test mode is frozen
 
-Performance
------------
+Controller
+----------
 
-The figures below come from signoff sim runs of the committed benches on 2026-12-23 (hold and cft at
-the three corners, ripple, fvf with doubler and testpin, adc16 at the three corners), which the sign-off
-run of make check repeats with the same seeds. Benches that contain si_memory simulate its extracted
-netlist; doubler and testpin are schematic. The limits are the specification's.
+The controller lansi_ctrl (rtl/lansi_ctrl.sv) is a synchronous SystemVerilog design clocked by CLK. RST_N
+is synchronised to CLK and asserted asynchronously, and TEST passes a two-stage synchroniser. The
+controller drives the phases cell, which derives every switch drive from CLK and the controller's
+outputs, and it reads the comparators' digits, which settle about 10 ns after the clock fall.
+
+It has been taken through the kit's stock OpenROAD flow by flow/run.sh, with the constraints below and
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries. The figures come from the flow's own
+reports of the run `signoff sim signoff/lansi.toml flow --corner tt` on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
+
+   * - Constraint or figure
+     - Value
+   * - clock
+     - 250 ns (4 MHz), uncertainty 0.5 ns for setup and 0.1 ns for hold
+   * - derate
+     - 5 % on every delay, early and late
+   * - DIG_LO, DIG_HI
+     - arrive 20 ns after the clock fall
+   * - RST_N, TEST, TSTAGE
+     - arrive 50 ns after the clock rise
+   * - every output
+     - settles within 5 ns of the clock edge that moves it, into 20 fF
+   * - cells
+     - 230, of which 39 flip-flops, 44 buffers added by timing repair and 10 clock buffers
+   * - cell area, core area, die area
+     - 3816 um2, 10680 um2, 19608 um2
+   * - worst setup slack, slow and fast
+     - 3.84 ns (slow), 4.52 ns (fast)
+   * - worst hold slack, slow and fast
+     - 0.369 ns (slow), 0.094 ns (fast)
+   * - routing violations
+     - 0
+   * - power at 4 MHz, OpenSTA's default switching activity
+     - 11.2 uW (slow), 16.9 uW (fast)
+
+If TEST is still high when RST_N is released, a test run follows the first discarded conversion, and the
+logic testbench checks this. A TEST pulse that ends before the freeze still freezes the selected cycle for
+one clock period. That follows from the RTL and has not been simulated.
+
+Model
+-----
+
+The real-number model (model/lansi_model.sv) describes the stage in the signal current x, the memory
+current less J, and runs with the unchanged controller in Icarus. In cycle 0 memory A samples IIN, and in
+every later cycle the sampling memory takes the residue of the held current h:
+
+.. code-block:: text
+
+   r = doubler_gain * h + doubler_offset - sub(d),   sub(0) = 0, sub(1) = sub1, sub(2) = sub2
+   d = [h > thr_lo] + [h > thr_hi]
+   held = s + hold_c0 + hold_c1 s + hold_c2 s^2 + hold_c3 s^3 + N(0, noise)
+
+where s is the current that a memory sampled. The model bench fits these eleven parameters at each corner
+and mismatch sample from ngspice runs of the stage (si_memory extracted, the other blocks schematic):
+dc sweeps of the doubler with the digit forced to 0, 1 and 2, the comparators' crossing points, the hold
+error of memory B in the whole stage at six residues, and .noise of the sampling and the holding memory.
+It then sweeps a ramp of 4096 conversions for the code density (32 hits a code, noise left out) and a
+full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's own reference manual,
+"Real-number model", gives the fit in full.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
+an estimate from .noise at 8 uA, integrated from 100 kHz to 10 GHz: the noise that the sampling memory
+stores on its gate, referred to its current, and the current noise of the holding memory as the doubler
+passes it on, summed in rms. At tt without mismatch it is
+48 nA rms (31 nA from the sampling memory and 37 nA from the holding one), with 48 nA at ss_cold and
+47 nA at ff_hot, from the model bench runs of the Performance table. That is more than twice the 20 nA
+that the design budgeted, so the ENOB estimate stays near 5.2 bits.
+
+Performance
+-----------
+
+Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
+@COMMIT@ on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds), unless the row says otherwise.
+The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
+(marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
+the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
+the greatest of the eight fixed-seed mismatch samples. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 11 11 16 15
 
    * - Parameter
      - tt
      - ss_cold
      - ff_hot
      - Limit
+     - From
    * - worst code error against IIN / 62.5 nA, sixteen currents (LSB)
-     - 1.8
-     - 1.8
-     - 1.8
+     - 1.27
+     - 0.95
+     - 0.95
      - 2 at tt, 4 at every corner
+     - adc16, extracted
    * - best-fit INL, sixteen currents (LSB)
-     - 0.88
-     - 0.74
-     - 1.01
+     - 0.75
+     - 0.56
+     - 0.57
      - 1.5
-   * - code reversals
+     - adc16, extracted
+   * - code reversals among the sixteen currents
      - 0
      - 0
      - 0
      - 0
-   * - power from VDDA and VDDD at 500 kS/s (uW)
+     - adc16, extracted
+   * - power from VDDA and VDDD at 500 kS/s, controller logic excluded (uW)
      - 169
      - 151
-     - 189
+     - 190
      - 250 at tt
+     - adc16, extracted
+   * - DNL, eight mismatch samples (LSB)
+     - 0.05 to 0.37
+     - 0.10 to 0.35
+     - 0.05 to 0.61
+     - 0.75
+     - model
+   * - missing codes, eight mismatch samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - ENOB, full-scale sine with the noise estimate (stretch)
+     - 5.29
+     - 5.29
+     - 5.29
+     - at least 6.5, not met
+     - model
+   * - model stage residue against the transistor stage, 2, 8 and 14 uA (LSB)
+     - 0.19
+     -
+     -
+     - 0.25 at tt
+     - model and extracted
    * - hold error over 0 to 8 uA, offset removed (nA)
      - 16.8
-     - 28.5
-     - 16.1
+     - 27.7
+     - 15.8
      - 30
+     - hold, extracted
    * - feedthrough reduction at 4 uA (%)
-     - 89.3
+     - 89.1
      - 86.4
      - 90.4
      - at least 80
-   * - feedthrough reduction at 4 uA, 8 fixed-seed mismatch samples (%)
-     - 43.9 to 92.7
+     - cft, extracted
+   * - feedthrough reduction at 4 uA, eight mismatch samples (%)
+     - 45.3 to 91.9 in seven samples, no operating point in sample 5
      -
      -
      - at least 80 at tt, not met
-   * - follower phase margin, worst of six cases (deg)
+     - cft, extracted
+   * - held residue moved by a 50 mV supply square wave (nA)
+     - 6605
+     - 7253
+     - 6021
+     - 31, not met
+     - ripple, extracted
+   * - the same at 100 mV (stretch, nA)
+     - 8100
+     - 8250
+     - 7251
+     - 31, not met
+     - ripple, extracted
+   * - follower loop phase margin, worst of six cases (deg)
      - 71.7
      - 66.4
      - 83.3
      - at least 60
+     - fvf, extracted
    * - doubler regulation loops, worst phase margin at 2, 8 and 14 uA (deg)
-     - 67.3
+     - 67.2
      - 72.0
      - 67.0
      - at least 60
-   * - held residue moved by 50 mV supply square wave (nA)
-     - 6577
-     - 7161
-     - 5979
-     - 31, not met
-   * - test-pin error against the held current, x = 1, 4, 7 uA (%)
+     - doubler, schematic
+   * - test-pin current against the held current, x = 1, 4 and 7 uA (%)
      - 0.47
      - 0.18
      - 1.40
      - 2
-   * - the same, 8 fixed-seed mismatch samples (%)
+     - testpin, schematic
+   * - the same, eight mismatch samples (%)
      - 0.39 to 20.9
      -
      -
      - 2 at tt, not met
+     - testpin, schematic
+   * - failures of the logic testbench
+     - 0
+     -
+     -
+     - 0
+     - logic, model and RTL
+   * - controller outputs unknown after reset
+     - 0
+     -
+     -
+     - 0
+     - logic, RTL
+   * - worst setup slack of the routed controller, slow and fast libraries (ns)
+     - 3.84
+     -
+     -
+     - at least 0
+     - flow
+   * - worst hold slack, slow and fast libraries (ns)
+     - 0.094
+     -
+     -
+     - at least 0
+     - flow
+   * - routing violations
+     - 0
+     -
+     -
+     - 0
+     - flow
+
+The rows of the controller do not depend on the analog corner and run once, and the model's agreement
+with the transistors is judged at tt alone. si_memory itself is signed off on its own in
+signoff run signoff/si_memory.toml: DRC clean, LVS matched, and the hold error on the extracted cell,
+8463 um2.
+
+The power row counts both supplies of the macro in the adc16 bench, where the controller runs in Icarus
+and only its output cells draw from VDDD. The flow's report gives the controller 11.2 uW at the slow
+library and 16.9 uW at the fast one at 4 MHz (OpenSTA's default switching activity), so the whole macro
+draws at most about 186 uW at tt.
+
+The code's gain follows IREF. A straight line fitted to the sixteen codes of adc16 has a gain 0.23 % high with an offset of +0.54 LSB at
+tt, 0.35 % high and +0.15 LSB at ss_cold and 0.12 % high and +0.36 LSB at ff_hot, all untrimmed. The model converts the sixteen
+currents of adc16 one code below the transistors at most currents and two codes below at 7.8 uA
+(make model at tt, against the adc16 codes of the same circuit in tests/cases/).
+
+Not met
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Reason
+   * - supply_ripple, supply_ripple_100mv (stretch)
+     - In cycle 0 the photodiode's capacitance sits on memory A's terminal through the steering
+       transmission gate, so a supply edge near A's opening changes the sampled current. In the later
+       cycles the doubler's response to an edge and the follower's recovery move the residue that the
+       sampling memory takes. The held currents move by several microamperes for 50 mV of ripple, so a
+       quiet analog supply is needed. Scaled linearly from these figures, the 31 nA of the specification
+       corresponds to well under 1 mV of fast steps. Three attempts and a common-gate pin path that was
+       built and taken out again are recorded in the design-failure notes.
+   * - cft_reduction_mismatch
+     - The cancelled error spreads by about 25 nA one sigma against about 90 nA of uncancelled error.
+       Which device pairs cause the spread has not been analysed.
+   * - test_pin_mismatch
+     - ITEST is a full-scale copy of J + x less a separate PMOS return of J + 2 uA, and the mismatch of
+       that return against the standing currents shows directly at x = 1 uA.
+   * - enob (stretch)
+     - The sampled-noise estimate of 48 nA rms is more than twice the 20 nA of the design's budget.
+
+Curves
+~~~~~~
+
+.. figure:: img/model_transfer.png
+
+   Transfer of the model fitted at tt without mismatch, from a ramp of 4096 conversions (make model,
+   lansi/model_report.py).
+
+.. figure:: img/model_linearity.png
+
+   DNL and INL of the same model run.
 
 .. figure:: img/transfer.png
 
-   Codes of the sixteen adc16 conversions and their error against IIN / LSB at the three corners, from the
-   adc16 run above (si_memory extracted, the other blocks schematic). The figure is generated by
-   python3 -m lansi.plots from that run's folder.
+   Codes of the sixteen adc16 conversions and their error against IIN / LSB at the three corners (si_memory
+   extracted, the other blocks schematic), from the adc16 runs of the sign-off run above, drawn by
+   python3 -m lansi.plots.
 
 .. figure:: img/hold_error.png
 
-   Hold error of the cancelled memory with its mean removed, from the hold run above (si_memory
-   extracted), generated by python3 -m lansi.plots.
+   Hold error of the cancelled memory with its mean removed (si_memory extracted), from the hold runs of
+   the sign-off run above, drawn by python3 -m lansi.plots.
+
+.. figure:: img/ripple.png
+
+   Held current moved by the 50 mV square wave against the start of the square wave, for memory A taking
+   the input and for a memory taking the residue, at two input currents (si_memory extracted), from the
+   ripple runs of the sign-off run above, drawn by python3 -m lansi.plots. The square wave has an edge every 100 ns
+   from its start, and memory A opens at 250 ns.
 
 .. figure:: img/si_memory.png
 
    The drawn si_memory, 8463 um2, written by make core (layout/si_memory.py) with the kit's PCells.
 
-The code's gain follows IREF. A straight line fitted to the sixteen codes of the adc16 run above has
-a gain 1.3 % low and an offset of +0.7 LSB at typical, 0.9 % low and -0.2 LSB at ss_cold, and 1.8 % low and +0.9 LSB at ff_hot, all untrimmed.
-
-The supply rejection row is not met. In cycle 0 the photodiode's capacitance sits on memory A's
-terminal through the steering transmission gate, so a supply edge near A's opening changes the sampled
-current, and in the later cycles the doubler's response to an edge and the follower's recovery move the
-residue that the sampling memory takes. The held currents then move by several microamperes for 50 mV of
-ripple (table above), so a quiet analog supply is needed: scaled linearly from these figures, the 31 nA of
-the specification corresponds to well under 1 mV of fast steps. The three attempts at this row and a
-common-gate pin path that was built and taken out again are recorded in doc/failures.
-
-Stability of the feedback loops is shown by loop-gain benches: fvf breaks the memory's follower loop in
+Stability of the feedback loops is shown by loop-gain benches. fvf breaks the memory's follower loop in
 both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two cascode regulation loops at 2,
-8 and 14 uA (table above). The bias cell's reference diode takes its cascode gate from a mirror of its own
-current; that loop reaches the reference node only through the cascode's source, so its gain is far below
-one (a hand argument; no bench). No block is self-biased: every standing current is mirrored from IREF.
-The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and at bcs)
-are in doc/crossings.rst.
+8 and 14 uA. The bias cell's reference diode takes its cascode gate from a mirror of its own current.
+That loop reaches the reference node only through the cascode's source, so its gain is far below one (a
+hand argument with no bench). No block is self-biased, because every standing current is mirrored from
+IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and
+at bcs) are in the document "Range crossings", from the circuit before the doubler's output units were
+resized.
+
+Test mode
+~~~~~~~~~
 
 The test-mode figures come from make testmode on 2026-12-24, which ran signoff sim benches/make.toml
 testmode -j 3 --corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6, one run a corner and current. Each run has
@@ -293,7 +496,9 @@ TSTAGE = 1 and starts with the bootstrap capacitors of both memories discharged,
 freeze or reset. si_memory is extracted and the other blocks are schematic. ITEST and the held current are
 each read at eight times from 0.5 to 100 us after the freeze, averaged over one clock period. The errors
 are the worst of the eight readings, and the droop is the change of ITEST from the first reading to the
-last, scaled to 100 us.
+last, scaled to 100 us. These runs were made before the doubler's output units and its standing source
+were resized for a gain of 2.025, and were not repeated. Those devices carry the residue, not the input
+sample that memory A holds with TSTAGE = 1 or the test mirror's copy of it.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +593,16 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - the whole circuit converting one current, used by make typ
    * - testmode (make testmode)
      - the whole circuit in test mode with TSTAGE = 1, starting with the bootstrap capacitors
-       discharged, ITEST read at seven times over 20 us after the freeze
+       discharged, ITEST read at eight times from 0.5 to 100 us after the freeze
+   * - model
+     - block simulations of the stage at the corner and mismatch sample, the fit of the model's
+       parameters, and the model with the controller in Icarus (see Model)
+   * - logic
+     - the self-checking testbench around the model with ideal parameters and the controller, and the
+       reset test, both in Icarus
+   * - flow
+     - the OpenROAD flow of the controller, reporting the worst slack of the slow and fast corners and
+       the routing violations
 
 The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread each, on this project's
 8-core build machine (signoff sim of adc16, schematic: 18 min 22 s for tt and ff_hot together, 19 min 44 s
@@ -400,5 +614,4 @@ time as it printed itself, and 124 min 48 s of user and 37 s of system CPU time 
 reported for it. It ended SIGNOFF OPEN for lansi, with every failing row on signoff/pending, and SIGNOFF
 PASS for si_memory.
 
-Noise is not yet estimated. ngspice has no periodic noise analysis and its devices are silent in transient,
-so the sampled noise will be an estimate from .noise once the model exists.
+

@@ -45,9 +45,9 @@ A second review of the plan later added the cases listed after the table.
        meter read 12.5 to 87.5 % of the held current.
      - The controller runs to TSTAGE once and freezes with that memory holding and the test mirror on.
        A new TEST edge re-arms it.
-     - The controller testbench (tests/rtl) checks the freeze at several TSTAGE values. testpin checks
-       the mirror at 1, 4 and 7 uA on a block bench. The whole-circuit read over 20 us after the freeze is
-       not built yet and is on the pending list.
+     - The logic testbench checks the freeze at every TSTAGE value and its re-arming. testpin checks
+       the mirror at 1, 4 and 7 uA on a block bench, and make testmode reads ITEST on the whole circuit
+       from 0.5 to 100 us after the freeze at every corner.
    * - DR-5
      - serious
      - With the subtraction applied before the decision the sampling memory carried -1 to 15 uA and cut
@@ -77,13 +77,15 @@ A second review of the plan later added the cases listed after the table.
      - serious
      - DNL is about 30 times the radix error, and the 0.27 % ratio target forced slow devices.
      - Ratio budget 0.4 % one sigma with rppd degeneration. Settling is checked at the lowest current.
-     - The ratio's sigma over 8 mismatch samples was taken on a stage bench outside CI. The model's dnl
-       and missing_codes rows are not built yet and are on the pending list.
+     - The model bench fits the ratio at every corner and mismatch sample, and dnl and missing_codes
+       judge the model over eight samples at each corner. The doubler's gain was set to 2.025 for DNL
+       margin.
    * - DR-10
      - serious
      - The noise estimate counted one gate, about 25 nA input-referred and ENOB near 6.25.
      - Io = 8 uA, both gates budgeted, sampling bandwidth limited to what settling needs.
-     - Nothing yet. The enob stretch row needs the model, which is not built.
+     - The model bench's .noise estimate, 48 nA rms at tt, is more than twice the budget, and the enob
+       stretch row is missed (about 5.2).
    * - DR-11
      - serious
      - adc16 takes 5 to 30 minutes a corner, and a fault on a long row would rerun it at every corner.
@@ -91,13 +93,14 @@ A second review of the plan later added the cases listed after the table.
      - .ci/run prints its own wall time. The adc16 times are in the datasheet's verification section.
        Two planted faults stand, each aimed at a short row: a doubler compensation capacitor drawn
        small (caught by doubler_pm) and one gate capacitor of si_memory drawn smaller than its twin
-       (caught by LVS). The two that come with the model and the logic are not built yet.
+       (caught by LVS). A digit source of the doubler drawn wide moves the model's DNL (caught by dnl),
+       and a digit weighted twice in the controller is caught by the logic testbench.
    * - DR-12
      - minor
      - The seven-digit sum runs to 254, so truncating it overflows, and plain truncation gives 50 at
        3.2 uA.
      - Code = (S + 1) >> 1, with a fixed offset of -0.25 LSB.
-     - The controller testbench checks known digit sums and 3.2 uA giving 51. make typ IIN=3.2u runs
+     - The logic testbench checks known digit sums and 3.2 uA giving 51. make typ IIN=3.2u runs
        the whole circuit.
 
 Second review
@@ -118,9 +121,9 @@ Second review
      - The input replica path is a static transmission gate that stays on through a freeze and through
        reset. The controller runs one discarded conversion after reset and before each test run, and no
        memory samples in a freeze.
-     - The controller testbench checks the discarded conversions and that neither memory samples in a
-       freeze. A testpin case that starts with the bootstrap capacitors discharged is not built yet and
-       is on the pending list.
+     - The logic testbench checks the discarded conversions and that neither memory samples in a
+       freeze. make testmode starts the whole circuit with the bootstrap capacitors discharged and
+       freezes it at TSTAGE = 1, at 1, 4 and 7 uA at tt, ss_cold and ff_hot.
 
 Supply rejection review
 -----------------------

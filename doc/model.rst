@@ -154,9 +154,7 @@ from its ramp into doc/img/:
 .. image:: img/model_linearity.png
 
 It also converts the sixteen currents of the adc16 bench with the model fitted at tt and prints the
-worst difference from the transistors' codes in tests/cases/adc16_tt.dat. Those codes come from the
-circuit before the doubler's gain was raised. Against them the model fitted on the present circuit reads
-one code higher at thirteen of the sixteen currents and two codes lower at 7.8 uA (125 against 123),
-so the worst difference is 2 LSB. The model fitted on the earlier circuit read one code lower at fourteen
-currents and two at 7.29 uA, also 2 LSB; it has no input path of its own, and memory A takes the input
-with the residue path's hold error.
+worst difference from the transistors' codes in tests/cases/adc16_tt.dat, which come from the present
+circuit. In make model on 2026-12-24 the model read the same code at 0.2 uA, one code below the
+transistors at the next fourteen currents and two codes below at 7.8 uA (124 against 126), so the worst
+difference is 2 LSB. The model has no input path of its own, and memory A takes the input with the residue path's hold error.

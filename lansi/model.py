@@ -132,7 +132,7 @@ def held_source(held_ua):
     raise BenchError(f"no digit makes memory A take {held_ua} uA")
 
 
-def fit_deck(env, residues):
+def fit_deck(env, residues, step="0.5n"):
     """The fit deck, its stage transient taking memory B to each (residue, digit) in turn."""
     vddd = env["vddd"]
     waves = {name: Wave() for name in ("SAMP_A", "HOLD_A", "SAMP_B", "HOLD_B")}
@@ -157,6 +157,7 @@ def fit_deck(env, residues):
         sweeps[f"SWEEP_{d}_DOWN"] = f"{middle}u {low}u {-SWEEP_STEP_UA}u"
         sweeps[f"SWEEP_{d}_UP"] = f"{middle}u {high}u {SWEEP_STEP_UA}u"
     return render("fit.sp", {
+        "STEP": step,
         "HEADER": env["header"],
         "NETLIST": env["netlist"],
         **{name: wave.spice() for name, wave in waves.items()},
@@ -258,7 +259,13 @@ def run(env):
 
     check = env["corner"] == "tt" and not env["sample"]
     residues = FIT_RESIDUES_UA + (CHECK_RESIDUES_UA if check else ())
-    ngspice(folder, "fit.sp", fit_deck(env, residues))
+    # One mismatch sample at ss_cold stopped its stage transient on a time step too small at a clock
+    # edge, and ran with the step halved. The halved step doubles the run, so it is only the retry.
+    try:
+        ngspice(folder, "fit.sp", fit_deck(env, residues))
+    except BenchError as error:
+        print(f"model: {error}; the fit deck is run again with a 0.25 ns step")
+        ngspice(folder, "fit.sp", fit_deck(env, residues, step="0.25n"))
     values = fit_folder(folder, len(FIT_RESIDUES_UA))
     where = f"{env['corner']}" + (f" sample {env['sample']}" if env["sample"] else "")
     params = folder / "model.params"

@@ -26,45 +26,42 @@ voltage.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the committed benches on this revision, made on
-2026-12-23 while finishing it (one run a bench, at tt, ss_cold and ff_hot, folders under build/w/), and
-from `signoff run signoff/si_memory.toml` for the drawn memory. si_memory is drawn (layout/si_memory.py)
-and every bench that contains it simulates its extracted netlist; the other blocks are simulated as
-schematics. Rows marked pending are listed in signoff/pending with their reason. The model rows come from
-`signoff sim signoff/lansi.toml model --corner C --samples 8 -j 3` at each corner, made on 2026-12-24
-after the doubler's gain was raised to 2.025 (doc/model.rst), and the rows of the other benches were made
-before that change. The sign-off run that
-`make check` makes repeats the same benches with the same seeds.
+The figures below come from the sign-off run that .ci/run made in a clean clone of commit @COMMIT@ on
+2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml` for
+the drawn memory. Every bench that contains si_memory simulates its netlist extracted from the layout
+(extracted), the doubler and testpin benches contain only schematics, and the model rows use the model
+fitted to transistor runs at the same corner and sample. A range is the least and the greatest of eight
+fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason, and
+the datasheet (doc/datasheet.rst) gives the same table with the reasons for what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| hold_error: signal-dependent hold error, 0 to 8 uA | at most 30 nA | 16.8 | 28.5 | 16.1 | extracted si_memory | met |
-| cft_reduction: feedthrough error at 4 uA against the reference switch held | at least 80 % | 89.3 | 86.4 | 90.4 | extracted si_memory | met |
-| cft_reduction_mismatch: the same over 8 fixed-seed samples | at least 80 % | 43.9 to 92.7 | | | extracted si_memory | missed in 5 of 8 samples, pending |
-| supply_ripple: held residue moved by 50 mV of supply square wave | at most 31 nA | 6577 | 7161 | 5979 | extracted si_memory | missed, pending |
-| supply_ripple_100mv (stretch) | at most 31 nA | 8260 | 8412 | 7428 | extracted si_memory | missed, gates nothing |
-| follower_pm: follower loop phase margin | at least 60 deg | 71.7 | 66.4 | 83.3 | extracted si_memory | met |
-| doubler_pm: worst phase margin of the doubler's regulation loops | at least 60 deg | 67.3 | 72.0 | 67.0 | schematic | met |
-| inl: sixteen currents against the best-fit line | at most 1.5 LSB | 0.88 | 0.74 | 1.01 | extracted si_memory | met |
-| monotonic: code reversals among sixteen currents | 0 | 0 | 0 | 0 | extracted si_memory | met |
-| convert_typ: worst code error, typical | at most 2 LSB | 1.8 | | | extracted si_memory | met |
-| convert: worst code error, every corner | at most 4 LSB | 1.8 | 1.8 | 1.8 | extracted si_memory | met |
-| power: both supplies converting at 500 kS/s | at most 250 uW | 169 | | | extracted si_memory | met |
-| test_pin: test-pin current against the held current | at most 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
-| test_pin_mismatch: the same over 8 fixed-seed samples | at most 2 % | 0.39 to 20.9 | | | schematic | missed in 4 of 8 samples, pending |
-| si_memory: DRC, LVS, extraction, hold_error on the cell | DRC clean, LVS match | pass | | | extracted si_memory | SIGNOFF PASS, 8463 um2 |
-| dnl: DNL of the model, 8 fixed-seed samples | at most 0.75 LSB | 0.07 to 0.33 | 0.10 to 0.38 | 0.05 to 0.52 | model | met |
-| missing_codes: the same samples | 0 | 0 | 0 | 0 | model | met |
-| enob (stretch): full-scale sine with the .noise estimate | at least 6.5 | 5.23 | 5.14 | 5.31 | model | missed, gates nothing |
-| model_agreement: model stage residue against the transistor stage | at most 0.25 LSB | 0.19 | | | model | met |
-| logic_bench, reset_test | | | | | | not built, pending |
-| flow_setup, flow_hold, flow_route | | | | | | not built, pending |
+| convert_typ, convert: worst code error, sixteen currents | 2 LSB at tt, 4 LSB | 1.27 | 0.95 | 0.95 | extracted | met |
+| inl: sixteen currents against the best-fit line | 1.5 LSB | 0.75 | 0.56 | 0.57 | extracted | met |
+| monotonic: code reversals | 0 | 0 | 0 | 0 | extracted | met |
+| power: both supplies at 500 kS/s, controller logic excluded | 250 uW at tt | 169 | 151 | 190 | extracted | met |
+| dnl: eight mismatch samples | 0.75 LSB | 0.05 to 0.37 | 0.10 to 0.35 | 0.05 to 0.61 | model | met |
+| missing_codes: eight mismatch samples | 0 | 0 | 0 | 0 | model | met |
+| enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.29 | 5.29 | 5.29 | model | missed, gates nothing |
+| model_agreement: stage residue, model against transistors | 0.25 LSB at tt | 0.19 | | | model, extracted | met |
+| hold_error: signal-dependent hold error, 0 to 8 uA | 30 nA | 16.8 | 27.7 | 15.8 | extracted | met |
+| cft_reduction: feedthrough at 4 uA against the reference switch held | at least 80 % | 89.1 | 86.4 | 90.4 | extracted | met |
+| cft_reduction_mismatch: the same, eight samples | at least 80 % at tt | 45.3 to 91.9 in seven samples, no operating point in sample 5 | | | extracted | missed, pending |
+| supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6605 | 7253 | 6021 | extracted | missed, pending |
+| supply_ripple_100mv (stretch) | 31 nA | 8100 | 8250 | 7251 | extracted | missed, gates nothing |
+| follower_pm: follower loop phase margin | at least 60 deg | 71.7 | 66.4 | 83.3 | extracted | met |
+| doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.2 | 72.0 | 67.0 | schematic | met |
+| test_pin: test-pin current against the held current | 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
+| test_pin_mismatch: the same, eight samples | 2 % at tt | 0.39 to 20.9 | | | schematic | missed, pending |
+| logic_bench: failures of the logic testbench | 0 | 0 | | | model and RTL | met |
+| reset_test: outputs unknown after reset | 0 | 0 | | | RTL | met |
+| flow_setup, flow_hold: worst slack, slow and fast libraries | at least 0 ns | 3.84, 0.094 | | | OpenROAD flow | met |
+| flow_route: routing violations | 0 | 0 | | | OpenROAD flow | met |
+| si_memory: DRC, LVS, extraction, hold_error on the cell | DRC clean, LVS match | pass | | | extracted | SIGNOFF PASS, 8463 um2 |
 
-The runs: hold and cft at the three corners (`signoff sim signoff/lansi.toml hold` and `cft`, the
-mismatch samples from `cft --corner tt`), ripple (`ripple --corner ss_cold` and `--corner tt,ff_hot`),
-fvf, doubler and testpin in one run, and adc16 at the three corners. The sixteen test currents step by
-8.1 LSB, so the best-fit INL samples only sixteen points of the transfer. `make crossings` results are in
-doc/crossings.rst and the design review's findings with what covers each in doc/design_review.rst.
+`make testmode` results at the three corners are in the datasheet, with the read window and the droop.
+The design review's findings and what covers each are in doc/design_review.rst, the range crossings in
+doc/crossings.rst, and each design failure with its cause and fix in doc/failures/.
 
 Every feedback loop has its stability shown by a loop-gain bench: fvf breaks the follower loop of the
 memory in both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two regulation loops
@@ -75,7 +72,8 @@ bench). No block is self-biased: every standing current is mirrored from the IRE
 
 ![si_memory layout](doc/img/si_memory.png)
 
-The datasheet (doc/datasheet.rst) gives the operation, pins, timing and test mode.
+The datasheet (doc/datasheet.rst) is the reference manual: operation, pins, timing, test mode, the
+controller, the model and the performance at every corner.
 
 ## Set-up
 
