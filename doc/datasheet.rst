@@ -246,7 +246,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 an estimate from .noise at 8 uA, integrated from 100 kHz to 10 GHz: the noise that the sampling memory
 stores on its gate, referred to its current, and the current noise of the holding memory as the doubler
 passes it on, summed in rms. At tt without mismatch it is
-48 nA rms (31 nA from the sampling memory and 37 nA from the holding one), with 48 nA at ss_cold and
+48 nA rms (31 nA from the sampling memory and 37 nA from the holding one), with 47 nA at ss_cold and
 47 nA at ff_hot, from the model bench runs of the Performance table. That is more than twice the 20 nA
 that the design budgeted, so the ENOB estimate stays near 5.2 bits.
 
@@ -254,7 +254,8 @@ Performance
 -----------
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
-@COMMIT@ on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds), unless the row says otherwise.
+39ecc89 on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). In mismatch sample 2 at ss_cold
+the model bench's fit deck stopped on a time step and ran again with a smaller one.
 The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
 (marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
 the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
@@ -609,9 +610,10 @@ The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread 
 for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
 
 The whole of CI (.ci/run in a clean clone with an empty HOME, on this project's 8-core build machine,
-2026-12-24, commit "Return the pin to static steering for conversion accuracy, ...") took 1774 s of wall
-time as it printed itself, and 124 min 48 s of user and 37 s of system CPU time as the shell's time
-reported for it. It ended SIGNOFF OPEN for lansi, with every failing row on signoff/pending, and SIGNOFF
-PASS for si_memory.
+2026-12-24, commit 39ecc89) took @WALL@ s of wall time as it printed itself, and @USER@ of user and @SYS@
+of system CPU time as /usr/bin/time reported for it. It ended @VERDICT@. That is about twice the
+30 minutes that CI aims at. The model bench runs 27 times for its rows (three corners, each without
+mismatch and with eight samples) at about 2 minutes each, and its planted fault reruns the dnl row 24
+times, a few at a time, after adc16 has run.
 
 

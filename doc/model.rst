@@ -90,9 +90,10 @@ missing data file or a failed fit ends the bench with exit status 1.
 Results
 -------
 
-The figures below come from `signoff sim signoff/lansi.toml model --corner C --samples 8 -j 3` at each
-corner (the run without mismatch and eight fixed-seed samples), with si_memory extracted and the other
-blocks as schematics.
+The figures below come from the model bench in the sign-off run of .ci/run on commit 39ecc89 on
+2026-12-24 (the run without mismatch and eight fixed-seed samples at each corner), with si_memory
+extracted and the other blocks as schematics. In sample 2 at ss_cold the fit deck ran again with the
+0.25 ns step (note "Model bench stopped by a time step in one sample").
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +105,9 @@ blocks as schematics.
      - ff_hot
    * - dnl_lsb, eight samples
      - at most 0.75
-     - 0.07 to 0.33
-     - 0.10 to 0.38
-     - 0.05 to 0.52
+     - 0.05 to 0.37
+     - 0.10 to 0.35
+     - 0.05 to 0.61
    * - missing_codes, eight samples
      - 0
      - 0
@@ -115,29 +116,27 @@ blocks as schematics.
    * - dnl_lsb, no mismatch
      -
      - 0.13
-     - 0.13
-     - 0.05
+     - 0.10
+     - 0.08
    * - enob (stretch), no mismatch, estimate
-     - at least 6.5
-     - 5.23
-     - 5.14
-     - 5.31
+     - 6.5
+     - 5.29
+     - 5.29
+     - 5.29
    * - residue_error_lsb, no mismatch
-     - at most 0.25
+     - 0.25
      - 0.19
      -
      -
    * - sampled noise, no mismatch (nA rms)
      -
      - 48
-     - 48
+     - 47
      - 47
 
-The sampled noise splits into 31, 28 and 31 nA from the memory taking the residue and 37, 39 and 35 nA
+The sampled noise splits into 31, 27 and 31 nA from the memory taking the residue and 37, 38 and 35 nA
 from the holding memory at tt, ss_cold and ff_hot. It is more than twice the 20 nA of the architecture's
-budget, which is why enob falls short (see the note "Sampled noise above its budget"). The fitted
-doubler gain spreads by 0.36% one sigma over the eight samples at tt, 0.28% at ss_cold and 0.68% at
-ff_hot, and the digit sources move by up to 5.5%, both together.
+budget, which is why enob falls short (see the note "Sampled noise above its budget").
 
 The planted fault tests/faults/digit_source_wide.patch draws the doubler's high digit source 8.5 um
 wide instead of 8 um, so that sub2 rose from 8.053 to 8.286 uA at tt. On a patched copy the bench gave

@@ -26,9 +26,9 @@ voltage.
 
 ## Results
 
-The figures below come from the sign-off run that .ci/run made in a clean clone of commit @COMMIT@ on
-2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml` for
-the drawn memory. Every bench that contains si_memory simulates its netlist extracted from the layout
+The figures below come from the sign-off run that .ci/run made in a clean clone of commit 39ecc89 on
+2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
+for the drawn memory. Every bench that contains si_memory simulates its netlist extracted from the layout
 (extracted), the doubler and testpin benches contain only schematics, and the model rows use the model
 fitted to transistor runs at the same corner and sample. A range is the least and the greatest of eight
 fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason, and
