@@ -48,11 +48,13 @@ required, and a missing, unknown or repeated name stops the simulation.
    * - doubler_gain, doubler_offset, sub1, sub2
      - 2, 0, 4, 8
      - dc sweeps of an ideal held current into the doubler with the digit forced to 0, 1 and 2, memory A
-       taking the residue; one least-squares line for all three, points with memory A inside 2 to 14 uA
+       taking the residue, in steps of 0.05 uA; one least-squares line for all three, points with memory
+       A inside 2 to 14 uA
    * - thr_lo, thr_hi
      - 3, 5
-     - the same sweep with the digit 0: the held current at which each comparator's input node IN
-       crosses the output of its input inverter (INB); the latch's own offset is left out
+     - the same sweep with the digit 0, in steps of 0.02 uA on its rising half where both comparators
+       decide: the held current at which each comparator's input node IN crosses the output of its
+       input inverter (INB); the latch's own offset is left out
    * - noise
      - 0
      - .noise at 8 uA, 100 kHz to 10 GHz, Sparse solver: memory A taking the residue (the noise
@@ -71,6 +73,9 @@ Bench
 
 The bench runs one ngspice deck (model/fit.sp) for the sweeps, the noise and the stage transient, so that
 every analysis sees one mismatch draw, and the Sparse solver throughout because KLU breaks .noise.
+The stage transient takes steps of up to 1 ns; when ngspice stops it on a time step too small, the
+bench prints so and runs the deck again with steps of up to 0.5 ns, then 0.25 ns (note "Model bench
+stopped by a time step in one sample").
 From the fit it runs the model with the controller (model/tb_convert.sv):
 
 - dnl_lsb and missing_codes from a ramp of 4864 conversions over -0.5 to 9 uA (32 hits a code), with

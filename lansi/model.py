@@ -28,7 +28,11 @@ STAGE_CYCLES = 3
 # dc sweeps of the held current (J + x) with the digit d, each from the middle of the memory range
 # down to the first and up to the second end
 SWEEPS = {0: (6.0, 2.5, 10.5), 1: (8.0, 4.5, 11.5), 2: (10.0, 6.5, 13.5)}
-SWEEP_STEP_UA = 0.02
+# Both comparators decide on the rising half of the digit-0 sweep, whose 0.02 uA step sets how closely
+# their thresholds are found (a 0.04 uA step moved them by up to 11 nA); the other halves enter only
+# the straight-line fit of gain, offset and digit sources, and take 0.05 uA steps.
+FINE_STEP_UA = 0.02
+COARSE_STEP_UA = 0.05
 NOISE = ("20", "100k", "10g")
 
 # The ramp overdrives both ends, so that a reference or offset error of a sample still reaches the end
@@ -132,7 +136,7 @@ def held_source(held_ua):
     raise BenchError(f"no digit makes memory A take {held_ua} uA")
 
 
-def fit_deck(env, residues, step="0.5n"):
+def fit_deck(env, residues, step="0.5n", largest="1n"):
     """The fit deck, its stage transient taking memory B to each (residue, digit) in turn."""
     vddd = env["vddd"]
     waves = {name: Wave() for name in ("SAMP_A", "HOLD_A", "SAMP_B", "HOLD_B")}
@@ -154,10 +158,12 @@ def fit_deck(env, residues, step="0.5n"):
         waves["CLK"].pulse(k * CYCLE_NS, k * CYCLE_NS + 124, vddd)
     sweeps = {}
     for d, (middle, low, high) in SWEEPS.items():
-        sweeps[f"SWEEP_{d}_DOWN"] = f"{middle}u {low}u {-SWEEP_STEP_UA}u"
-        sweeps[f"SWEEP_{d}_UP"] = f"{middle}u {high}u {SWEEP_STEP_UA}u"
+        up = FINE_STEP_UA if d == 0 else COARSE_STEP_UA
+        sweeps[f"SWEEP_{d}_DOWN"] = f"{middle}u {low}u {-COARSE_STEP_UA}u"
+        sweeps[f"SWEEP_{d}_UP"] = f"{middle}u {high}u {up}u"
     return render("fit.sp", {
         "STEP": step,
+        "LARGEST": largest,
         "HEADER": env["header"],
         "NETLIST": env["netlist"],
         **{name: wave.spice() for name, wave in waves.items()},
@@ -259,13 +265,19 @@ def run(env):
 
     check = env["corner"] == "tt" and not env["sample"]
     residues = FIT_RESIDUES_UA + (CHECK_RESIDUES_UA if check else ())
-    # One mismatch sample at ss_cold stopped its stage transient on a time step too small at a clock
-    # edge, and ran with the step halved. The halved step doubles the run, so it is only the retry.
-    try:
-        ngspice(folder, "fit.sp", fit_deck(env, residues))
-    except BenchError as error:
-        print(f"model: {error}; the fit deck is run again with a 0.25 ns step")
-        ngspice(folder, "fit.sp", fit_deck(env, residues, step="0.25n"))
+    # The stage transient takes steps of up to 1 ns, which moves a held current by under 1 nA against
+    # steps of up to 0.5 ns and takes a fifth less time; at ss_cold, steps of up to 1.5 or 2 ns stopped
+    # on a time step too small. A run that stops so is repeated with smaller steps: 0.5 ns, then
+    # 0.25 ns (the steps that one mismatch sample at ss_cold needed).
+    tries = (("0.5n", "1n"), ("0.5n", "0.5n"), ("0.25n", "0.25n"))
+    for number, (step, largest) in enumerate(tries):
+        try:
+            ngspice(folder, "fit.sp", fit_deck(env, residues, step, largest))
+            break
+        except BenchError as error:
+            if number == len(tries) - 1:
+                raise
+            print(f"model: {error}; the fit deck is run again with steps of up to {tries[number + 1][1]}s")
     values = fit_folder(folder, len(FIT_RESIDUES_UA))
     where = f"{env['corner']}" + (f" sample {env['sample']}" if env["sample"] else "")
     params = folder / "model.params"

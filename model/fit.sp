@@ -175,7 +175,7 @@ alterparam rlink=1
 alterparam rdigit=1e12
 alterparam gric=$vrefv
 reset
-tran @STEP@ @STOP@
+tran @STEP@ @STOP@ 0 @LARGEST@
 shell rm -f stage.dat
 echo "# held_a digit_lo digit_hi sampled_b held_b" > stage.dat
 let k = 0
