@@ -12,9 +12,9 @@ benches/crossings.toml:
   wcs or at bcs
 
 The figures below come from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`,
-the command that `make crossings` runs, with si_memory extracted, run on 2026-12-23 on the circuit of
-commit e9af8c0, before the doubler's output units and standing source were resized for a gain of 2.025. convert converts 3.2 uA on the whole circuit; the other benches are those
-of the sign-off.
+the command that `make crossings` runs, with si_memory extracted, run on 2026-12-24 in a clean clone of
+commit 6a5b5b2, two runs at a time, on the circuit with the doubler drawn for a gain of 2.025. convert
+converts 3.2 uA on the whole circuit; the other benches are those of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,9 @@ of the sign-off.
      - tt_passives_wcs
      - tt_passives_bcs
    * - hold, hold error over 0 to 8 uA (at most 30 nA)
+     - 19.1
      - 18.2
-     - 18.1
-     - 18.3
+     - 18.2
      - 15.3
    * - fvf, follower phase margin (at least 60 deg)
      - 67.0
@@ -36,7 +36,7 @@ of the sign-off.
      - 77.7
    * - doubler, worst phase margin of the doubler's loops (at least 60 deg)
      - 71.9
-     - 68.8
+     - 68.7
      - 70.1
      - 64.1
    * - testpin, test-pin error at 1, 4 and 7 uA (at most 2 %)
@@ -45,16 +45,20 @@ of the sign-off.
      - 0.38
      - 0.64
    * - convert, code error at 3.2 uA (the convert row allows 4 LSB)
+     - no operating point, not met
      - 0.2
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.8
+     - 0.8
 
-Every case is inside its limit. The first runs of hold and convert at ss_cold_hv found no operating
-point: both memories hold at time zero, so their held gates have no DC path and the benches start
-them from a level set with .ic, and a fixed 0.6 V (0.5 V for the follower gate of hold) left ngspice
-without a solution there. The benches now start both held gates at a level that follows the supply
-(VDDA less 0.64 V in hold and ripple, less 0.67 V in convert and adc16), which converges at all seven
-corners in hand-run first steps of each deck; the table gives the reruns. The hold figures at
-ff_hot_lv and at the two tt cases and the convert figures at ff_hot_lv and at the two tt cases come
-from the first runs, with the earlier starting level; the circuit is the same.
+Every case that ran is inside its limit. convert at ss_cold_hv found no operating point: gmin stepping,
+source stepping and the transient start all failed, and a hand-run scan of the held gates' starting
+level (VDDA less 0.55, 0.62, 0.67, 0.72 and 0.77 V, the first 20 ns of the same deck) failed at every
+level, so the starting level of the held gates is not the cause. The case stays in as a miss, on the
+pending list, with the note "Whole circuit without an operating point at ss_cold_hv". It had run on the
+circuit before the doubler's output units and standing source were resized for a gain of 2.025, with a
+code error of 0.2 LSB.
+
+Both memories hold at time zero, so their held gates have no DC path, and the whole-circuit benches
+start them from a level set with .ic that follows the supply (VDDA less 0.64 V in hold and ripple, less
+0.67 V in convert and adc16); a fixed 0.6 V had left ngspice without a solution at ss_cold_hv in the
+first runs of hold and convert.

@@ -444,6 +444,10 @@ Not met
        that return against the standing currents shows directly at x = 1 uA.
    * - enob (stretch)
      - The sampled-noise estimate of 48 nA rms is more than twice the 20 nA of the design's budget.
+   * - convert at the range crossing ss_cold_hv (the project's own case, outside CI)
+     - The whole circuit finds no operating point at ss with 1.26 V and -40 C since the doubler was
+       resized; the starting level of the held gates is not the cause (note "Whole circuit without an
+       operating point at ss_cold_hv").
 
 Curves
 ~~~~~~
@@ -485,21 +489,20 @@ both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two casc
 That loop reaches the reference node only through the cascode's source, so its gain is far below one (a
 hand argument with no bench). No block is self-biased, because every standing current is mirrored from
 IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and
-at bcs) are in the document "Range crossings", from the circuit before the doubler's output units were
-resized.
+at bcs) are in the document "Range crossings"; there the whole circuit finds no operating point at ss with
+1.26 V and -40 C, a miss on the pending list.
 
 Test mode
 ~~~~~~~~~
 
-The test-mode figures come from make testmode on 2026-12-24, which ran signoff sim benches/make.toml
-testmode -j 3 --corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6, one run a corner and current. Each run has
-TSTAGE = 1 and starts with the bootstrap capacitors of both memories discharged, the state after a long
-freeze or reset. si_memory is extracted and the other blocks are schematic. ITEST and the held current are
-each read at eight times from 0.5 to 100 us after the freeze, averaged over one clock period. The errors
-are the worst of the eight readings, and the droop is the change of ITEST from the first reading to the
-last, scaled to 100 us. These runs were made before the doubler's output units and its standing source
-were resized for a gain of 2.025, and were not repeated. Those devices carry the residue, not the input
-sample that memory A holds with TSTAGE = 1 or the test mirror's copy of it.
+The test-mode figures come from the testmode bench on 2026-12-24 in a clean clone of commit 6a5b5b2,
+with the command of make testmode run six at a time: signoff sim benches/make.toml testmode -j 6
+--corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6, then python -m lansi.testmode, one run a corner and
+current, on the circuit with the doubler drawn for a gain of 2.025. Each run has TSTAGE = 1 and starts with
+the bootstrap capacitors of both memories discharged, the state after a long freeze or reset. si_memory is
+extracted and the other blocks are schematic. ITEST and the held current are each read at eight times from
+0.5 to 100 us after the freeze, averaged over one clock period. The errors are the worst of the eight
+readings, and the droop is the change of ITEST from the first reading to the last, scaled to 100 us.
 
 .. list-table::
    :header-rows: 1
@@ -512,22 +515,22 @@ sample that memory A holds with TSTAGE = 1 or the test mirror's copy of it.
    * - 1 uA
      - tt
      - 1.51
-     - 6.36
-     - +16.1
+     - 6.01
+     - +12.6
    * - 4 uA
      - tt
      - 0.45
-     - 0.71
+     - 0.70
      - +2.0
    * - 7 uA
      - tt
      - 0.32
-     - 0.53
-     - -10.3
+     - 0.52
+     - -10.6
    * - 1 uA
      - ss_cold
      - 0.02
-     - 2.76
+     - 2.77
      - +9.1
    * - 4 uA
      - ss_cold
@@ -537,7 +540,7 @@ sample that memory A holds with TSTAGE = 1 or the test mirror's copy of it.
    * - 7 uA
      - ss_cold
      - 0.14
-     - 1.05
+     - 1.06
      - -6.5
    * - 1 uA
      - ff_hot
@@ -546,21 +549,21 @@ sample that memory A holds with TSTAGE = 1 or the test mirror's copy of it.
      - +31.9
    * - 4 uA
      - ff_hot
-     - 0.04
-     - 2.05
-     - +2.3
+     - 0.06
+     - 2.06
+     - +1.6
    * - 7 uA
      - ff_hot
      - 0.004
      - 0.50
-     - -31.8
+     - -32.1
 
 ITEST stays within 1.76 % of the held current at every corner, against the 2 % of the specification's
 test-pin row. Against IIN the error is largest at 1 uA, because the held current there sits 64 nA (tt),
 19 nA (ss_cold) and 93 nA (ff_hot) above IIN at the first reading and the droop adds to it, so ITEST is a
 copy of the held stage current rather than of IIN. The discarded conversion recharges the bootstrap
 capacitors before the test conversion samples. By then the capacitor of memory A's sampling switch holds
-1.026 to 1.030 V at tt, 0.990 to 0.993 V at ss_cold and 1.053 to 1.059 V at ff_hot.
+1.026 to 1.030 V at tt, 0.990 to 0.993 V at ss_cold and 1.053 to 1.058 V at ff_hot.
 
 Verification
 ------------
