@@ -254,8 +254,8 @@ Performance
 -----------
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
-39ecc89 on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). In mismatch sample 2 at ss_cold
-the model bench's fit deck stopped on a time step and ran again with a smaller one.
+afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The model bench's stage transient
+ran at its first time step in every run.
 The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
 (marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
 the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
@@ -296,9 +296,9 @@ the greatest of the eight fixed-seed mismatch samples. The limits are the specif
      - 250 at tt
      - adc16, extracted
    * - DNL, eight mismatch samples (LSB)
-     - 0.05 to 0.37
-     - 0.10 to 0.35
-     - 0.05 to 0.61
+     - 0.05 to 0.33
+     - 0.10 to 0.33
+     - 0.05 to 0.55
      - 0.75
      - model
    * - missing codes, eight mismatch samples
@@ -613,10 +613,24 @@ The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread 
 for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
 
 The whole of CI (.ci/run in a clean clone with an empty HOME, on this project's 8-core build machine,
-2026-12-24, commit 39ecc89) took @WALL@ s of wall time as it printed itself, and @USER@ of user and @SYS@
-of system CPU time as /usr/bin/time reported for it. It ended @VERDICT@. That is about twice the
-30 minutes that CI aims at. The model bench runs 27 times for its rows (three corners, each without
-mismatch and with eight samples) at about 2 minutes each, and its planted fault reruns the dnl row 24
-times, a few at a time, after adc16 has run.
+2026-12-24, commit afe287a) took 2757 s (46 min) of wall time as it printed itself, and 11327 s of user
+and 57 s of system CPU time as /usr/bin/time reported for it. It ended with SIGNOFF OPEN for lansi (the
+three pending rows) and SIGNOFF PASS for si_memory, and exit status 0. That is about one and a half times
+the 30 minutes that CI aims at. The time goes to two checks of signoff/lansi.toml, as signoff printed
+them: spec took 1430 s and faults 1200 s; the remaining 127 s went to the installation, the build, the
+tests and si_memory's configuration.
+
+- spec: the locked order of the rows starts adc16 after the 26 runs of the hold, cft, ripple, fvf and
+  doubler rows, and each adc16 corner then runs for 17 to 21 minutes on one thread (in a signoff sim run
+  of adc16 at tt with ngspice's rusage: 162880 time points, 28 % of them rejected, 89 % of the time in
+  loading the device models), so spec cannot end much before about 23 minutes on 8 cores.
+- faults: signoff gives each of the three faults of signoff/lansi.toml an equal share of the cores (two),
+  and the fault on a digit source reruns the dnl row, 27 runs of the model bench, two at a time.
+
+The model bench's stage transient was given a largest step of 1 ns and its sweeps away from the
+comparator thresholds a coarser step before this run (note "Model bench stopped by a time step in one
+sample"), which cut the bench from about 125 s to about 90 s a run; the CI run before that change, on
+commit 39ecc89, spent 2100 s in spec. The next cuts would be a shorter adc16 transient or a cheaper
+model bench for the mismatch samples; neither has been tried.
 
 

@@ -95,10 +95,10 @@ missing data file or a failed fit ends the bench with exit status 1.
 Results
 -------
 
-The figures below come from the model bench in the sign-off run of .ci/run on commit 39ecc89 on
+The figures below come from the model bench in the sign-off run of .ci/run on commit afe287a on
 2026-12-24 (the run without mismatch and eight fixed-seed samples at each corner), with si_memory
-extracted and the other blocks as schematics. In sample 2 at ss_cold the fit deck ran again with the
-0.25 ns step (note "Model bench stopped by a time step in one sample").
+extracted and the other blocks as schematics. Every run's stage transient ran with its first largest
+step of 1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +110,9 @@ extracted and the other blocks as schematics. In sample 2 at ss_cold the fit dec
      - ff_hot
    * - dnl_lsb, eight samples
      - at most 0.75
-     - 0.05 to 0.37
-     - 0.10 to 0.35
-     - 0.05 to 0.61
+     - 0.05 to 0.33
+     - 0.10 to 0.33
+     - 0.05 to 0.55
    * - missing_codes, eight samples
      - 0
      - 0
@@ -120,7 +120,7 @@ extracted and the other blocks as schematics. In sample 2 at ss_cold the fit dec
      - 0
    * - dnl_lsb, no mismatch
      -
-     - 0.13
+     - 0.16
      - 0.10
      - 0.08
    * - enob (stretch), no mismatch, estimate

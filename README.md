@@ -26,7 +26,7 @@ voltage.
 
 ## Results
 
-The figures below come from the sign-off run that .ci/run made in a clean clone of commit 39ecc89 on
+The figures below come from the sign-off run that .ci/run made in a clean clone of commit afe287a on
 2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
 for the drawn memory. Every bench that contains si_memory simulates its netlist extracted from the layout
 (extracted), the doubler and testpin benches contain only schematics, and the model rows use the model
@@ -40,7 +40,7 @@ the datasheet (doc/datasheet.rst) gives the same table with the reasons for what
 | inl: sixteen currents against the best-fit line | 1.5 LSB | 0.75 | 0.56 | 0.57 | extracted | met |
 | monotonic: code reversals | 0 | 0 | 0 | 0 | extracted | met |
 | power: both supplies at 500 kS/s, controller logic excluded | 250 uW at tt | 169 | 151 | 190 | extracted | met |
-| dnl: eight mismatch samples | 0.75 LSB | 0.05 to 0.37 | 0.10 to 0.35 | 0.05 to 0.61 | model | met |
+| dnl: eight mismatch samples | 0.75 LSB | 0.05 to 0.33 | 0.10 to 0.33 | 0.05 to 0.55 | model | met |
 | missing_codes: eight mismatch samples | 0 | 0 | 0 | 0 | model | met |
 | enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.29 | 5.29 | 5.29 | model | missed, gates nothing |
 | model_agreement: stage residue, model against transistors | 0.25 LSB at tt | 0.19 | | | model, extracted | met |
