@@ -238,7 +238,7 @@ where s is the current that a memory sampled. The model bench fits these eleven 
 and mismatch sample from ngspice runs of the stage (si_memory extracted, the other blocks schematic):
 dc sweeps of the doubler with the digit forced to 0, 1 and 2, the comparators' crossing points, the hold
 error of memory B in the whole stage at six residues, and .noise of the sampling and the holding memory.
-It then sweeps a ramp of 4096 conversions for the code density (32 hits a code, noise left out) and a
+It then sweeps a ramp of 4864 conversions for the code density (32 hits a code, noise left out) and a
 full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's own reference manual,
 "Real-number model", gives the fit in full.
 
@@ -255,7 +255,7 @@ Performance
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
 afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The model bench's stage transient
-ran at its first time step in every run.
+ran with its first largest step, 1 ns, in every run.
 The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
 (marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
 the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
@@ -454,8 +454,8 @@ Curves
 
 .. figure:: img/model_transfer.png
 
-   Transfer of the model fitted at tt without mismatch, from a ramp of 4096 conversions (make model,
-   lansi/model_report.py).
+   Transfer of the model fitted at tt without mismatch, from a ramp of 4864 conversions (make model on
+   2026-12-24 with the model bench of commit 6a5b5b2, lansi/model_report.py).
 
 .. figure:: img/model_linearity.png
 

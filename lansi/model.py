@@ -136,7 +136,7 @@ def held_source(held_ua):
     raise BenchError(f"no digit makes memory A take {held_ua} uA")
 
 
-def fit_deck(env, residues, step="0.5n", largest="1n"):
+def fit_deck(env, residues, step, largest):
     """The fit deck, its stage transient taking memory B to each (residue, digit) in turn."""
     vddd = env["vddd"]
     waves = {name: Wave() for name in ("SAMP_A", "HOLD_A", "SAMP_B", "HOLD_B")}
