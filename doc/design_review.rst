@@ -25,7 +25,8 @@ A second review of the plan later added the cases listed after the table.
      - S1, S2 and the IIN steering are constant-VGS bootstrapped or static transmission gates.
        Steering switches that only carry current may be long-channel.
      - hold and cft at tt, ss_cold and ff_hot. hold also prints the bootstrapped gate-source voltage of
-       S1 and S2. hold at the crossing ff, 1.14 V, 85 C gives 18.1 nA (doc/crossings.rst).
+       S1 and S2. hold at the crossing ff, 1.14 V, 85 C gives 18.2 nA, si_memory extracted (document
+       "Range crossings", run of 2026-12-24).
    * - DR-2
      - fatal
      - With Io = 1 uA the follower gate sits 80 to 110 mV from the memory gate at 4 uA, so S1 and S2
