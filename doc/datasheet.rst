@@ -633,4 +633,9 @@ sample"), which cut the bench from about 125 s to about 90 s a run; the CI run b
 commit 39ecc89, spent 2100 s in spec. The next cuts would be a shorter adc16 transient or a cheaper
 model bench for the mismatch samples; neither has been tried.
 
+A second run of .ci/run in the same way on commit 7d0e22e, which changed only an argument list of the
+model bench and the documents, also ended with exit status 0 (SIGNOFF OPEN for lansi, SIGNOFF PASS for
+si_memory) and took 3078 s of wall time, 12534 s of user and 69 s of system CPU time (spec 1542 s,
+faults 1364 s).
+
 
