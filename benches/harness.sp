@@ -14,6 +14,10 @@ xdut vdda vddd 0 iin iref itest clk samp_a samp_b hold_a hold_b conv0 test_en di
 * inside their range that follows the supply (VDDA less 0.67 V; a fixed 0.6 V left no operating point
 * at ss with 1.26 V); the first sample sets them
 .nodeset v(iref)=0.45 v(xdut.vfb)=0.45 v(xdut.vfbc)=0.62 v(xdut.xbias.pb)=0.54 v(xdut.xbias.pc)=0.54 v(xdut.xbias.vpc)=0.26 v(xdut.xdoubler.well)={vdd}
+* While no memory drives HIN at time zero, the residue node sits near VDDA, and the output-side
+* regulator of the doubler is started at its working levels (as found at ss, 1.14 V, -40 C); without
+* them Newton's method found no operating point at ss with 1.26 V and -40 C.
+.nodeset v(xdut.xdoubler.tco)=0.66 v(xdut.xdoubler.ao)=0.33 v(xdut.xdoubler.bd)=0.42 v(xdut.xdoubler.bt)={vdd-0.28}
 .param gic={vdd-0.67}
 .ic v(xdut.xmema.g)={gic} v(xdut.xmema.gr)={gic} v(xdut.xmemb.g)={gic} v(xdut.xmemb.gr)={gic}
 

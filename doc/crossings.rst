@@ -12,9 +12,12 @@ benches/crossings.toml:
   wcs or at bcs
 
 The figures below come from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`,
-the command that `make crossings` runs, with si_memory extracted, run on 2026-12-24 in a clean clone of
-commit 6a5b5b2, two runs at a time, on the circuit with the doubler drawn for a gain of 2.025. convert
-converts 3.2 uA on the whole circuit; the other benches are those of the sign-off.
+the command that `make crossings` runs, with si_memory extracted, on the circuit with the doubler drawn
+for a gain of 2.025. hold, fvf, doubler and testpin ran on 2026-12-24 in a clean clone of commit
+6a5b5b2, two runs at a time. convert, which converts 3.2 uA on the whole circuit, ran at the four
+crossings on 2026-12-24 on commit 5bca0d6 with the harness's start levels of the doubler's output-side
+regulator (the change that follows that commit), one run and then three at a time. The other benches
+are those of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -45,18 +48,15 @@ converts 3.2 uA on the whole circuit; the other benches are those of the sign-of
      - 0.38
      - 0.64
    * - convert, code error at 3.2 uA (the convert row allows 4 LSB)
-     - no operating point, not met
+     - 0.8
      - 0.2
      - 0.8
      - 0.8
 
-Every case that ran is inside its limit. convert at ss_cold_hv found no operating point: gmin stepping,
-source stepping and the transient start all failed, and a hand-run scan of the held gates' starting
-level (VDDA less 0.55, 0.62, 0.67, 0.72 and 0.77 V, the first 20 ns of the same deck) failed at every
-level, so the starting level of the held gates is not the cause. The case stays in as a miss, on the
-pending list, with the note "Whole circuit without an operating point at ss_cold_hv". It had run on the
-circuit before the doubler's output units and standing source were resized for a gain of 2.025, with a
-code error of 0.2 LSB.
+Every case is inside its limit. convert at ss_cold_hv found no operating point on the circuit with the
+doubler drawn for a gain of 2.025 until the whole-circuit harness started the doubler's output-side
+regulator at its working levels (note "Whole circuit without an operating point at ss_cold_hv"). The
+three other crossings gave the same codes (51, 52 and 52) with and without those start levels.
 
 Both memories hold at time zero, so their held gates have no DC path, and the whole-circuit benches
 start them from a level set with .ic that follows the supply (VDDA less 0.64 V in hold and ripple, less

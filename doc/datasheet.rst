@@ -444,10 +444,6 @@ Not met
        that return against the standing currents shows directly at x = 1 uA.
    * - enob (stretch)
      - The sampled-noise estimate of 48 nA rms is more than twice the 20 nA of the design's budget.
-   * - convert at the range crossing ss_cold_hv (the project's own case, outside CI)
-     - The whole circuit finds no operating point at ss with 1.26 V and -40 C since the doubler was
-       resized; the starting level of the held gates is not the cause (note "Whole circuit without an
-       operating point at ss_cold_hv").
 
 Curves
 ~~~~~~
@@ -489,8 +485,9 @@ both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two casc
 That loop reaches the reference node only through the cascode's source, so its gain is far below one (a
 hand argument with no bench). No block is self-biased, because every standing current is mirrored from
 IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and
-at bcs) are in the document "Range crossings"; there the whole circuit finds no operating point at ss with
-1.26 V and -40 C, a miss on the pending list.
+at bcs) are in the document "Range crossings"; every case there is inside its limit, convert at ss with
+1.26 V and -40 C included since the whole-circuit benches start the doubler's output-side regulator at
+its working levels (note "Whole circuit without an operating point at ss_cold_hv").
 
 Test mode
 ~~~~~~~~~

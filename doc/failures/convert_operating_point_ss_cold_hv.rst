@@ -16,5 +16,18 @@ been seen at node iref in the cft bench and in the model bench's stage transient
 start of the bias loop around IREF with the larger doubler standing source; that has not been
 analysed yet.
 
-Open: the case is on the pending list. The next steps are a nodeset of the doubler's nodes at the new
-standing current and a look at the bias loop's start at node iref.
+Cause: a scan of the supply at ss and -40 C on the first nanosecond of the same deck (run by hand with
+ngspice on 2026-12-24, commit 5bca0d6) found the operating point at 1.14 V and none at 1.20, 1.23 or
+1.26 V. At time zero no memory drives HIN, so the doubler's output units sink only about twice the 2 uA
+shift current against the 8.2 uA of the residue node's standing source, and the residue node sits at
+VDDA less about 25 mV, where the standing source's cascode leaves saturation. Newton's method then
+diverged (not a number in every node) unless the four nodes of the doubler's output-side regulator (its
+output TCO, its input AO, its mirror diode and its tail) started near their working levels; starting
+the residue node, the digit sources, the bias loop or the input-side regulator near theirs did not help.
+With the 1.14 V solution as a start for those four nodes alone the operating point converged at 1.26 V.
+
+Fix: benches/harness.sp, which the whole-circuit benches include, starts those four nodes with a
+.nodeset at the levels found at 1.14 V (TCO 0.66 V, AO 0.33 V, the diode 0.42 V, the tail VDDA less
+0.28 V). The circuit is unchanged. signoff sim of convert at ss_cold_hv then converted 3.2 uA to code
+52, a code error of 0.8 LSB, and the three other crossings gave the codes that they gave before (document
+"Range crossings").

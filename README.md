@@ -86,7 +86,7 @@ make check
 
 `make typ IIN=3.2u` builds the controller, makes the Python environment in .venv and converts one current
 at the typical corner on the whole circuit, with si_memory extracted from its layout and the other blocks
-as schematics, printing for example `IIN=3.2u code=51 (si_memory extracted, other blocks schematic)`. A value that is not a current, a negative one or an empty one is refused with a one-line message.
+as schematics, printing for example `IIN=3.2u code=52 (si_memory extracted, other blocks schematic)` (the line that it printed on 2026-12-24 on commit 5bca0d6 and on the commit that follows it). A value that is not a current, a negative one or an empty one is refused with a one-line message.
 A value above 8 uA is converted and reported as clipped at full scale.
 `make check` builds everything from source, runs the tests, prints the open items of signoff/pending and runs
 `signoff run` on each configuration in signoff/. .ci/run installs the system packages and calls it.
