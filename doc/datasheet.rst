@@ -255,7 +255,10 @@ Performance
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
 afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The model bench's stage transient
-ran with its first largest step, 1 ns, in every run.
+ran with its first largest step, 1 ns, in every run. The run of .ci/run on commit 06aca2d, whose
+whole-circuit benches start the doubler's output-side regulator at its working levels, printed the same
+figure, to the digits shown here, in every row at every corner and sample (build/signoff/lansi/spec/values.csv
+of that run).
 The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
 (marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
 the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
@@ -627,12 +630,22 @@ tests and si_memory's configuration.
 The model bench's stage transient was given a largest step of 1 ns and its sweeps away from the
 comparator thresholds a coarser step before this run (note "Model bench stopped by a time step in one
 sample"), which cut the bench from about 125 s to about 90 s a run; the CI run before that change, on
-commit 39ecc89, spent 2100 s in spec. The next cuts would be a shorter adc16 transient or a cheaper
-model bench for the mismatch samples; neither has been tried.
+commit 39ecc89, spent 2100 s in spec. Looser solver tolerances for adc16 and the model bench were tried
+afterwards and not kept, because they moved the held currents by up to 2.3 LSB (note "Looser solver
+tolerances to shorten CI"); a shorter adc16 transient has not been tried.
 
 A second run of .ci/run in the same way on commit 7d0e22e, which changed only an argument list of the
 model bench and the documents, also ended with exit status 0 (SIGNOFF OPEN for lansi, SIGNOFF PASS for
 si_memory) and took 3078 s of wall time, 12534 s of user and 69 s of system CPU time (spec 1542 s,
 faults 1364 s).
+
+The last run of .ci/run, in the same way on commit 06aca2d (the whole-circuit harness's start levels
+for the doubler's output-side regulator, and documents), ended with exit status 0, SIGNOFF OPEN for lansi
+(the three pending rows) and SIGNOFF PASS for si_memory. It took 3629 s (60 min) of wall time as it
+printed itself, and 15219 s of user and 83 s of system CPU time as /usr/bin/time reported for it; spec
+took 1956 s and faults 1500 s. Each adc16 corner ran for 1406 to 1439 s and a model bench run for 108 to
+150 s, against 17 to 21 minutes and about 90 s in the run on afe287a, with the same figures; the model
+bench does not include the harness that changed, and why the same runs took longer on that day was not
+analysed. CI stays about twice the 30 minutes that it aims at.
 
 
