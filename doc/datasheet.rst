@@ -495,10 +495,13 @@ its working levels (note "Whole circuit without an operating point at ss_cold_hv
 Test mode
 ~~~~~~~~~
 
-The test-mode figures come from the testmode bench on 2026-12-24 in a clean clone of commit 6a5b5b2,
-with the command of make testmode run six at a time: signoff sim benches/make.toml testmode -j 6
---corner tt,ss_cold,ff_hot --at iin=1e-6,4e-6,7e-6, then python -m lansi.testmode, one run a corner and
-current, on the circuit with the doubler drawn for a gain of 2.025. Each run has TSTAGE = 1 and starts with
+The test-mode figures come from make testmode on 2026-12-24 in a clean clone of commit 06aca2d, three
+runs at a time: signoff sim benches/make.toml testmode -j 3 --corner tt,ss_cold,ff_hot --at
+iin=1e-6,4e-6,7e-6, then python -m lansi.testmode, one run a corner and current, on the circuit with the
+doubler drawn for a gain of 2.025, with the whole-circuit harness starting the doubler's output-side
+regulator at its working levels. Against the run on commit 6a5b5b2, before those start levels, six
+figures moved: at 4 uA, ITEST against IIN from 0.70 to 0.72 % at tt and from 2.06 to 2.07 % at ff_hot,
+and four droops by 0.1 to 0.6 nA per 100 us; the others in the table are the same. Each run has TSTAGE = 1 and starts with
 the bootstrap capacitors of both memories discharged, the state after a long freeze or reset. si_memory is
 extracted and the other blocks are schematic. ITEST and the held current are each read at eight times from
 0.5 to 100 us after the freeze, averaged over one clock period. The errors are the worst of the eight
@@ -520,8 +523,8 @@ readings, and the droop is the change of ITEST from the first reading to the las
    * - 4 uA
      - tt
      - 0.45
-     - 0.70
-     - +2.0
+     - 0.72
+     - +2.5
    * - 7 uA
      - tt
      - 0.32
@@ -541,17 +544,17 @@ readings, and the droop is the change of ITEST from the first reading to the las
      - ss_cold
      - 0.14
      - 1.06
-     - -6.5
+     - -6.6
    * - 1 uA
      - ff_hot
      - 1.76
      - 10.6
-     - +31.9
+     - +32.0
    * - 4 uA
      - ff_hot
      - 0.06
-     - 2.06
-     - +1.6
+     - 2.07
+     - +2.2
    * - 7 uA
      - ff_hot
      - 0.004
@@ -563,7 +566,7 @@ test-pin row. Against IIN the error is largest at 1 uA, because the held current
 19 nA (ss_cold) and 93 nA (ff_hot) above IIN at the first reading and the droop adds to it, so ITEST is a
 copy of the held stage current rather than of IIN. The discarded conversion recharges the bootstrap
 capacitors before the test conversion samples. By then the capacitor of memory A's sampling switch holds
-1.026 to 1.030 V at tt, 0.990 to 0.993 V at ss_cold and 1.053 to 1.058 V at ff_hot.
+1.026 to 1.030 V at tt, 0.990 to 0.994 V at ss_cold and 1.053 to 1.058 V at ff_hot.
 
 Verification
 ------------

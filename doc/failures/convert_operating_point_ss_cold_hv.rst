@@ -30,4 +30,6 @@ Fix: benches/harness.sp, which the whole-circuit benches include, starts those f
 .nodeset at the levels found at 1.14 V (TCO 0.66 V, AO 0.33 V, the diode 0.42 V, the tail VDDA less
 0.28 V). The circuit is unchanged. signoff sim of convert at ss_cold_hv then converted 3.2 uA to code
 52, a code error of 0.8 LSB, and the three other crossings gave the codes that they gave before (document
-"Range crossings").
+"Range crossings"). The CI run on the commit with the change printed the same adc16 figures as before it,
+and make testmode, which includes the same harness, moved by 0.02 % at most in its errors and by 0.1 to
+0.6 nA per 100 us in four of its nine droops (datasheet, section "Test mode").
