@@ -258,7 +258,7 @@ afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The model b
 ran with its first largest step, 1 ns, in every run. The run of .ci/run on commit 06aca2d, whose
 whole-circuit benches start the doubler's output-side regulator at its working levels, printed the same
 figure, to the digits shown here, in every row at every corner and sample (build/signoff/lansi/spec/values.csv
-of that run).
+of that run, and the post and run logs of its cft samples and its adc16 power at ss_cold and ff_hot).
 The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
 (marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
 the model fitted to those transistor runs at the same corner and sample (model). A range is the least and

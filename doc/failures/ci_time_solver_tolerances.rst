@@ -10,7 +10,7 @@ Where the time points go (adc16): a copy of benches/adc16.sp cut to its first tw
 run at tt through signoff sim with ngspice's rusage on 2026-12-24 (commit 5bca0d6, schematic), took
 30001 time points, 8292 of them rejected, and 99258 iterations in 298 s. Per 250 ns clock cycle about
 830 points were accepted: about 250 in the 5 ns after the rising clock edge, about 110 in the next
-10 ns, about 290 around the falling edge, and steps of about 1.7 ns (the largest step is 2 ns)
+10 ns, about 300 in the 20 ns around the falling edge, and steps of about 1.7 ns (the largest step is 2 ns)
 between them. The edges of the phase generator, the comparators and the controller's output cells set
 the steps, not the largest step.
 
@@ -23,10 +23,10 @@ memory B held 2.043, 4.995, 8.311, 10.279, 12.001 and 13.236 uA at its six fit p
   145 nA, up to 2.3 LSB.
 - reltol 3e-4: stopped on a time step too small.
 - trtol 15: stopped on a time step too small at node iref, 4.0 us into the run.
-- trtol 40: 27211 iterations against 36019, the whole bench 93 s against 136 s, but the held currents
+- trtol 40: 27211 iterations against 36019, the whole fit deck 93 s against 136 s, but the held currents
   fell by 32 to 84 nA.
 - itl4 25 (more iterations before a step is cut): the same 10711 points and 36019 iterations, so the
-  rejected points come from the truncation error, not from Newton's method.
+  rejected points do not come from Newton's iteration limit.
 - reltol 3e-5, to see how far the figures are from converged: the held currents rose by 1.3, 1.4, 3.0,
   5.6, 7.3 and 4.8 nA against reltol 1e-4, with 14110 time points.
 

@@ -12,9 +12,9 @@ corner, and convert ran at the three other crossings.
 The held gates have no DC path at time zero and start from .ic at VDDA less 0.67 V. A hand-run scan of
 that level over 0.55, 0.62, 0.67, 0.72 and 0.77 V below VDDA, on the first 20 ns of the same deck,
 failed at every level, so the start of the held gates is not the cause. The same kind of failure has
-been seen at node iref in the cft bench and in the model bench's stage transient, which points at the
-start of the bias loop around IREF with the larger doubler standing source; that has not been
-analysed yet.
+been seen at node iref in the cft bench and in the model bench's stage transient, which pointed at the
+start of the bias loop around IREF with the larger doubler standing source; the analysis below found
+the cause in the doubler instead.
 
 Cause: a scan of the supply at ss and -40 C on the first nanosecond of the same deck (run by hand with
 ngspice on 2026-12-24, commit 5bca0d6) found the operating point at 1.14 V and none at 1.20, 1.23 or
