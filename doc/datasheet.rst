@@ -642,7 +642,7 @@ model bench and the documents, also ended with exit status 0 (SIGNOFF OPEN for l
 si_memory) and took 3078 s of wall time, 12534 s of user and 69 s of system CPU time (spec 1542 s,
 faults 1364 s).
 
-The last run of .ci/run, in the same way on commit 06aca2d (the whole-circuit harness's start levels
+A run of .ci/run in the same way on commit 06aca2d (the whole-circuit harness's start levels
 for the doubler's output-side regulator, and documents), ended with exit status 0, SIGNOFF OPEN for lansi
 (the three pending rows) and SIGNOFF PASS for si_memory. It took 3629 s (60 min) of wall time as it
 printed itself, and 15219 s of user and 83 s of system CPU time as /usr/bin/time reported for it; spec
@@ -650,5 +650,11 @@ took 1956 s and faults 1500 s. Each adc16 corner ran for 1406 to 1439 s and a mo
 150 s, against 17 to 21 minutes and about 90 s in the run on afe287a, with the same figures; the model
 bench does not include the harness that changed, and why the same runs took longer on that day was not
 analysed. CI stays about twice the 30 minutes that it aims at.
+
+The last run of .ci/run, in the same way on commit 57a4b6a (documents changed since 06aca2d), ended with
+exit status 0, SIGNOFF OPEN for lansi (the three pending rows) and SIGNOFF PASS for si_memory, printed the
+same figures in build/signoff/lansi/spec/values.csv, and took 3481 s (58 min) of wall time as it printed
+itself, and 14726 s of user and 82 s of system CPU time as /usr/bin/time reported for it (spec 1864 s,
+faults 1447 s).
 
 

@@ -28,8 +28,8 @@ voltage.
 
 The figures below come from the sign-off run that .ci/run made in a clean clone of commit afe287a on
 2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
-for the drawn memory. The last run of .ci/run, on commit 06aca2d, printed the same figures in every row;
-it took 3629 s of wall time (doc/datasheet.rst gives the breakdown). Every bench that contains si_memory simulates its netlist extracted from the layout
+for the drawn memory. The runs of .ci/run on commits 06aca2d and 57a4b6a printed the same figures in every row;
+the last took 3481 s of wall time (doc/datasheet.rst gives the breakdown). Every bench that contains si_memory simulates its netlist extracted from the layout
 (extracted), the doubler and testpin benches contain only schematics, and the model rows use the model
 fitted to transistor runs at the same corner and sample. A range is the least and the greatest of eight
 fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason, and
