@@ -10,6 +10,8 @@ from .datafile import DataError, read_table
 CONVERSIONS = 16
 # Mm of memory A in the extracted si_memory, probed by the testmode bench
 MEMORY_DEVICE = ("x42", ["vs", "g", "x", "vs"], "sg13_lv_pmos")
+# the residue steps of the settle bench must span most of 2 to 14 uA
+SETTLE_STEP = 8e-6
 DOUBLER_LOOPS = [
     f"doubler_{load}_{loop}_{current}.dat"
     for current in ("2u", "8u", "14u")
@@ -81,6 +83,37 @@ def doubler(folder):
         except ValueError as error:
             raise DataError(f"{path}: {error}") from None
     return {"pm_deg": min(margins)}
+
+
+def settle(folder):
+    path = folder / "settle.dat"
+    table = read_table(path, 8, rows=2)
+    join, start = table[:, 0], table[:, 1]
+    times, currents = table[:, 2::2], table[:, 3::2]
+    if np.any(join <= 0) or np.any(join >= 250e-9):
+        raise DataError(f"{path}: the join must fall inside the 250 ns cycle")
+    if np.any(times[:, 0] <= 0) or np.any(np.diff(times, axis=1) <= 0):
+        raise DataError(f"{path}: the read times after the join must be positive and rise")
+
+    # settled value at the read, on the line through the two late reads
+    read, early, late = currents.T
+    slope = (late - early) / (times[:, 2] - times[:, 1])
+    settled = early + slope * (times[:, 0] - times[:, 1])
+
+    down = settled < start - SETTLE_STEP
+    up = settled > start + SETTLE_STEP
+    if np.count_nonzero(down) != 1 or np.count_nonzero(up) != 1:
+        raise DataError(f"{path}: expected one step down and one step up of at least {SETTLE_STEP * 1e6:g} uA")
+    error = np.abs(read - settled)
+    return {
+        "error_na": 1e9 * float(error.max()),
+        "error_down_na": 1e9 * float(error[down][0]),
+        "error_up_na": 1e9 * float(error[up][0]),
+        "drift_na_per_us": 1e3 * float(slope[np.argmax(np.abs(slope))]),
+        "low_ua": 1e6 * float(settled[down][0]),
+        "high_ua": 1e6 * float(settled[up][0]),
+        "join_ns": 1e9 * float(join.max()),
+    }
 
 
 def testpin(folder):
@@ -158,6 +191,7 @@ BENCHES = {
     "fvf": fvf,
     "doubler": doubler,
     "testpin": testpin,
+    "settle": settle,
     "adc16": adc16,
     "convert": convert,
     "testmode": testmode,

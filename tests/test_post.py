@@ -306,3 +306,61 @@ def test_testmode_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message
     assert status == 1
     assert message in output.err
     assert output.out == ""
+
+
+def settle_row(start, read, early, late, join=133e-9):
+    return f"{join:.6e} {start:.6e} 115e-9 {read:.6e} 400e-9 {early:.6e} 700e-9 {late:.6e}"
+
+
+def test_settle_against_the_drift_line(tmp_path, monkeypatch, capsys):
+    # the down step's settled value moves 3 nA from 400 to 700 ns, so at 115 ns it is 2.85 nA below 2.002 uA
+    rows = [settle_row(14e-6, 2.010e-6, 2.002e-6, 2.005e-6), settle_row(2e-6, 13.996e-6, 14e-6, 14e-6)]
+    write(tmp_path, "settle.dat", "# join from t i t i t i\n" + "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "settle", capsys)
+    assert status == 0
+    values = figures(output.out)
+    assert values["error_down_na"] == pytest.approx(10.85, rel=1e-4)
+    assert values["error_up_na"] == pytest.approx(4.0, rel=1e-4)
+    assert values["error_na"] == pytest.approx(10.85, rel=1e-4)
+    assert values["drift_na_per_us"] == pytest.approx(10.0, rel=1e-4)
+    assert values["low_ua"] == pytest.approx(1.99915, rel=1e-6)
+    assert values["high_ua"] == pytest.approx(14.0, rel=1e-6)
+    assert values["join_ns"] == pytest.approx(133, rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_settle_takes_the_worse_step(tmp_path, monkeypatch, capsys, swap):
+    rows = [settle_row(14e-6, 2.003e-6, 2e-6, 2e-6), settle_row(2e-6, 13.988e-6, 14e-6, 14e-6)]
+    if swap:
+        rows.reverse()
+    write(tmp_path, "settle.dat", "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "settle", capsys)
+    assert status == 0
+    assert figures(output.out)["error_na"] == pytest.approx(12.0, rel=1e-4)
+    rows = [settle_row(14e-6, 2.013e-6, 2e-6, 2e-6), settle_row(2e-6, 13.998e-6, 14e-6, 14e-6)]
+    if swap:
+        rows.reverse()
+    write(tmp_path, "settle.dat", "\n".join(rows) + "\n")
+    status, output = run(monkeypatch, tmp_path, "settle", capsys)
+    assert figures(output.out)["error_na"] == pytest.approx(13.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("", "empty"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6) + "\n", "expected 2 data lines"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6) + "\n" + settle_row(13e-6, 2e-6, 2e-6, 2e-6) + "\n", "one step down and one step up"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6) + "\n" + settle_row(9e-6, 14e-6, 14e-6, 14e-6) + "\n", "one step down and one step up"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6, join=0) + "\n" + settle_row(2e-6, 14e-6, 14e-6, 14e-6) + "\n", "inside the 250 ns cycle"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6).replace("400e-9", "800e-9") + "\n" + settle_row(2e-6, 14e-6, 14e-6, 14e-6) + "\n",
+     "must be positive and rise"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6) + "\n1e-7 2e-6 115e-9 nan 400e-9 1.4e-5 700e-9 1.4e-5\n", "non-finite"),
+    (settle_row(14e-6, 2e-6, 2e-6, 2e-6) + " 1\n" + settle_row(2e-6, 14e-6, 14e-6, 14e-6) + "\n", "expected 8 columns"),
+])
+def test_settle_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message):
+    if text is not None:
+        write(tmp_path, "settle.dat", text)
+    status, output = run(monkeypatch, tmp_path, "settle", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
