@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 
 from . import FULL_SCALE
 
@@ -31,6 +32,47 @@ def parse_current(text):
     if not math.isfinite(amperes):
         raise ValueProblem(f"IIN={text} is not a finite current")
     return amperes
+
+
+class ConfigProblem(Exception):
+    pass
+
+
+def netlist_label(config):
+    """Which blocks the run simulates extracted, from the layout keys of the sign-off configuration."""
+    try:
+        with open(config, "rb") as file:
+            settings = tomllib.load(file)
+    except OSError as error:
+        raise ConfigProblem(f"{config}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigProblem(f"{config}: not valid TOML ({error})") from None
+
+    library = settings.get("library")
+    entries = settings.get("cell", [])
+    if not isinstance(library, dict) or not isinstance(library.get("cells"), list) or not isinstance(entries, list):
+        raise ConfigProblem(f"{config}: no [library] cells list to take the blocks from")
+
+    # a [[cell]] entry overrides the library's default layout, and "" takes it away
+    default = library.get("layout", "")
+    layouts = {name: default for name in library["cells"]}
+    for entry in entries:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise ConfigProblem(f"{config}: a [[cell]] entry has no name")
+        layouts[entry["name"]] = entry.get("layout", layouts.get(entry["name"], default))
+    if not layouts or not all(isinstance(name, str) for name in layouts):
+        raise ConfigProblem(f"{config}: no [library] cells list to take the blocks from")
+    for name, layout in layouts.items():
+        if not isinstance(layout, str):
+            raise ConfigProblem(f"{config}: the layout of {name} is not a path")
+
+    extracted = [name for name, layout in layouts.items() if layout]
+    if not extracted:
+        return "every block schematic"
+    if len(extracted) == len(layouts):
+        return "every block extracted"
+    names = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
+    return f"{names} extracted, other blocks schematic"
 
 
 def run_convert(config, amperes):
@@ -65,12 +107,18 @@ def main(argv=None):
         return 2
 
     try:
+        label = netlist_label(config)
+    except ConfigProblem as problem:
+        print(f"make typ: {problem}", file=sys.stderr)
+        return 1
+
+    try:
         code = run_convert(config, amperes)
     except (RuntimeError, OSError) as error:
         print(f"make typ: {error}", file=sys.stderr)
         return 1
 
-    print(f"IIN={text.strip()} code={code} (si_memory extracted, other blocks schematic)")
+    print(f"IIN={text.strip()} code={code} ({label})")
     if amperes > FULL_SCALE:
         print("note: IIN is above the 8u full scale, so the code is clipped at full scale", file=sys.stderr)
     return 0
