@@ -4,7 +4,7 @@ Design failures
 Each note in this folder records one thing that did not work during design, with its cause and the fix or
 the reason that it is still open. Every figure in the notes on the analog blocks comes from an ngspice simulation
 made on 2026-12-23 while designing (2026-12-24 for the notes on the model, the note on the whole
-circuit at ss_cold_hv and the note on solver tolerances), of the schematic or, where the note says so, with si_memory extracted
+circuit at ss_cold_hv, the note on solver tolerances and the note on residue settling), of the schematic or, where the note says so, with si_memory extracted
 from its layout. Most were made with the committed benches through signoff
 sim at the corner that the note names. The doubler and comparator figures also come from design benches of
 the stage that are not committed (a held-current source into the doubler, the comparators as its loads, and
