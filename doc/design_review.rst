@@ -80,7 +80,11 @@ A second review of the plan later added the cases listed after the table.
      - Ratio budget 0.4 % one sigma with rppd degeneration. Settling is checked at the lowest current.
      - The model bench fits the ratio at every corner and mismatch sample, and dnl and missing_codes
        judge the model over eight samples at each corner. The doubler's gain was set to 2.025 for DNL
-       margin.
+       margin. Settling at the lowest current is checked by settle, the case of RV-4, against the
+       design's budget of 0.1 LSB (6.25 nA), a row of the project's own judged at ff_hot. It is missed:
+       17.0 nA at ff_hot, 14.0 nA at tt and 17.0 nA at ss_cold (signoff sim signoff/lansi.toml settle
+       --corner CORNER --samples 0, commit 6f0ecb5, 2026-12-24, si_memory extracted), and the row is on
+       the pending list (note "Residue sample not settled at the ends of the range").
    * - DR-10
      - serious
      - The noise estimate counted one gate, about 25 nA input-referred and ENOB near 6.25.
@@ -170,8 +174,11 @@ VDDA, and the revision was reviewed in the same way. Its findings RV-1 to RV-5 a
      - serious
      - 1 pF gate capacitors leave 3.4 time constants in the residue window at 2 uA.
      - The gate capacitors stay at 0.3 pF.
-     - adc16 at 0.2 and 7.8 uA. The hold case that steps the residue from 14 to 2 uA and back and reads it
-       at 115 ns at ff_hot is not built.
+     - adc16 at 0.2 and 7.8 uA, and settle: memory B's residue stepped from 14 to 2 uA and from 2 to
+       14 uA of memory current, with memory A, the doubler and the comparators setting it, read 115 ns
+       after the join against its settled value. At ff_hot the error is 17.0 nA (2 to 14 uA) and
+       16.1 nA (14 to 2 uA) against 6.25 nA, from the run named at DR-9, so the case stands and
+       residue_settling is pending.
    * - RV-5
      - serious
      - With the memory referred to VDDA the hold stack moves with the square wave, so at ss_cold the
