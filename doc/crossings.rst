@@ -58,7 +58,8 @@ doubler drawn for a gain of 2.025 until the whole-circuit harness started the do
 regulator at its working levels (note "Whole circuit without an operating point at ss_cold_hv"). The
 three other crossings gave the same codes (51, 52 and 52) with and without those start levels.
 
-Both memories hold at time zero, so their held gates have no DC path, and the whole-circuit benches
-start them from a level set with .ic that follows the supply (VDDA less 0.64 V in hold and ripple, less
-0.67 V in convert and adc16); a fixed 0.6 V had left ngspice without a solution at ss_cold_hv in the
-first runs of hold and convert.
+The memories hold at time zero, so their held gates have no DC path and every bench sets them with
+.ic. The whole-circuit benches (convert and adc16) start them at VDDA less 0.67 V. hold and ripple
+start them at VDDA less 0.64 V in a first short run and then at the Vref that its operating point finds,
+and cft starts the memory gate at 0.68 V. A fixed 0.6 V had left ngspice without a solution at
+ss_cold_hv in the first runs of hold and convert.
