@@ -167,15 +167,18 @@ Blocks
        and rppd-MIM delays
    * - bias
      - mirrors IREF into every standing current, makes VREF from a replica of M3 and VCP from a replica of
-       Mm, each filtered by 1 Mohm and 3 pF
+       Mm, each filtered by 1 Mohm and 3 pF. Each closing of S2 draws charge from VREF, so in operation
+       VREF sits below its DC level (at ff_hot 0.690 V against 0.756 V, note "Residue sample not
+       settled at the ends of the range").
    * - doubler
-     - degenerated NMOS mirror of gain 2 with regulated cascodes, the switched subtraction sources, the
-       residue-node replica, the comparator copies and thresholds
+     - degenerated NMOS mirror with a gain of 2.025 and regulated cascodes, the switched subtraction
+       sources, the residue-node replica, the comparator copies and thresholds
    * - comparator
      - clamped inverter and regenerative latch with an SR latch on its output. Two instances, at x = 3 uA
        and x = 5 uA.
    * - testmirror
-     - cascoded copy of the held stage current into ITEST while test mode is frozen
+     - cascoded copy of the held current J + x + 2 uA less a return of J and the comparators' 2 uA
+       shift, so that ITEST carries the held stage value x while test mode is frozen
 
 Controller
 ----------
@@ -253,16 +256,20 @@ that the design budgeted, so the ENOB estimate stays near 5.2 bits.
 Performance
 -----------
 
-Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
-afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The model bench's stage transient
-ran with its first largest step, 1 ns, in every run. The run of .ci/run on commit 06aca2d, whose
-whole-circuit benches start the doubler's output-side regulator at its working levels, printed the same
-figure, to the digits shown here, in every row at every corner and sample (build/signoff/lansi/spec/values.csv
-of that run, and the post and run logs of its cft samples and its adc16 power at ss_cold and ff_hot).
-The transistor benches simulate si_memory extracted from its layout and the other blocks as schematics
-(marked extracted), doubler and testpin contain no si_memory (schematic), and the model rows come from
-the model fitted to those transistor runs at the same corner and sample (model). A range is the least and
-the greatest of the eight fixed-seed mismatch samples. The limits are the specification's.
+Every figure in the table below but those of residue settling comes from the sign-off run that .ci/run
+made in a clean clone of commit afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The
+model bench's stage transient ran with its first largest step, 1 ns, in every run. The run of .ci/run on
+commit 06aca2d, whose whole-circuit benches start the doubler's output-side regulator at its working
+levels, printed the same figure, to the digits shown here, in every row at every corner and sample
+(build/signoff/lansi/spec/values.csv of that run, and the post and run logs of its cft samples and its
+adc16 power at ss_cold and ff_hot). The transistor benches simulate si_memory extracted from its layout
+and the other blocks as schematics (marked extracted). The doubler bench contains si_memory, which takes
+the residue, so it is marked extracted too, and only testpin contains no si_memory (schematic). The model
+rows come from the model fitted to those transistor runs at the same corner and sample (model). The
+residue settling row was added after that run. Its figures come from signoff sim signoff/lansi.toml
+settle --corner CORNER --samples 0 on commit 6f0ecb5 on 2026-12-24, and its limit is the design's
+settling budget of 0.1 LSB, judged at ff_hot alone. A range is the least and the greatest of the eight
+fixed-seed mismatch samples. The other limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +359,13 @@ the greatest of the eight fixed-seed mismatch samples. The limits are the specif
      - 7251
      - 31, not met
      - ripple, extracted
+   * - residue sampled 115 ns after the join, stepped 14 to 2 uA and 2 to 14 uA of memory current,
+       error against its settled value (nA)
+     - 14.0
+     - 17.0
+     - 17.0
+     - 6.25 at ff_hot, the project's own row, not met
+     - settle, extracted
    * - follower loop phase margin, worst of six cases (deg)
      - 71.7
      - 66.4
@@ -363,7 +377,7 @@ the greatest of the eight fixed-seed mismatch samples. The limits are the specif
      - 72.0
      - 67.0
      - at least 60
-     - doubler, schematic
+     - doubler, extracted
    * - test-pin current against the held current, x = 1, 4 and 7 uA (%)
      - 0.47
      - 0.18
@@ -441,7 +455,15 @@ Not met
        built and taken out again are recorded in the design-failure notes.
    * - cft_reduction_mismatch
      - The cancelled error spreads by about 25 nA one sigma against about 90 nA of uncancelled error.
-       Which device pairs cause the spread has not been analysed.
+       Which device pairs cause the spread has not been analysed. Sample 5 finds no operating point in
+       the cft bench, which starts the bias loop near its working point but not the doubler's
+       output-side regulator (notes "Feedthrough bench without an operating point at ss_cold" and
+       "Whole circuit without an operating point at ss_cold_hv").
+   * - residue_settling
+     - After the join the residue overshoots its settled value and comes within 6.25 nA of it only about
+       185 ns later, against the 115 ns that the cycle leaves. VS of the sampling memory recovers from
+       the join with about 35 ns, and in a step down the gate shares charge with a drain that floated
+       near VDDA before the join (note "Residue sample not settled at the ends of the range").
    * - test_pin_mismatch
      - ITEST is a full-scale copy of J + x less a separate PMOS return of J + 2 uA, and the mismatch of
        that return against the standing currents shows directly at x = 1 uA.
@@ -482,15 +504,20 @@ Curves
 
    The drawn si_memory, 8463 um2, written by make core (layout/si_memory.py) with the kit's PCells.
 
-Stability of the feedback loops is shown by loop-gain benches. fvf breaks the memory's follower loop in
-both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two cascode regulation loops at 2,
-8 and 14 uA. The bias cell's reference diode takes its cascode gate from a mirror of its own current.
-That loop reaches the reference node only through the cascode's source, so its gain is far below one (a
-hand argument with no bench). No block is self-biased, because every standing current is mirrored from
-IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the passives at wcs and
-at bcs) are in the document "Range crossings"; every case there is inside its limit, convert at ss with
-1.26 V and -40 C included since the whole-circuit benches start the doubler's output-side regulator at
-its working levels (note "Whole circuit without an operating point at ss_cold_hv").
+Stability of the feedback loops is shown by loop-gain benches, and neither bench breaks its loop. fvf
+drives the gate of the follower's M3 with a small-signal source on top of VREF, in both phases at 0, 8
+and 15 uA. doubler drives the reference gate of one of the doubler's two cascode regulators through 1 ohm
+while the other is held, at 2, 8 and 14 uA of held current, with the residue taken by the memory or by
+the replica. Each takes the closed-loop response H from that gate to the node that the loop holds (VS, or
+the cascode's source) and derives the loop gain as T = H / (1 - H), because the loop's error voltage is
+exactly the input of its amplifier. The bias cell's reference diode takes its cascode gate from a mirror
+of its own current. That loop reaches the reference node only through the cascode's source, so its gain
+is far below one (a hand argument with no bench). No block is self-biased, because every standing current
+is mirrored from IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the
+passives at wcs and at bcs) are in the document "Range crossings"; every case there is inside its limit,
+convert at ss with 1.26 V and -40 C included since the whole-circuit benches start the doubler's
+output-side regulator at its working levels (note "Whole circuit without an operating point at
+ss_cold_hv").
 
 Test mode
 ~~~~~~~~~
@@ -587,13 +614,23 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
    * - cft
      - the same memory at 4 uA, once as designed and once with the follower gate tied to VREF
    * - ripple
-     - a stage with a 5 MHz square wave of 50 mV (and 100 mV) with 1 ns edges on VDDA against none, twelve
-       edge offsets over one period
+     - a stage with both memories and the input path, a 5 MHz square wave of 50 mV (and 100 mV) with
+       1 ns edges on VDDA against none, at inputs of -1 and 9 uA (3 and 13 uA held in memory A, 2 and
+       14 uA sampled by memory B), with eight start times of the square wave that put its last edge 0 to
+       80 ns before each memory's opening with either sign
    * - fvf
-     - loop gain of the follower in both phases at 0, 8 and 15 uA
+     - loop gain of the follower in both phases at 0, 8 and 15 uA, from its closed loop
+   * - doubler
+     - loop gain of each of the doubler's two regulators at 2, 8 and 14 uA of held current, with the
+       residue taken by a memory or by the replica, from its closed loop
+   * - settle
+     - a stage with both memories and the input path, the residue of memory B stepped from 14 to 2 uA
+       and from 2 to 14 uA of memory current and read 115 ns after the join, against its settled value
+       from the same sample run on with the clock stopped. VREF starts at the level that the memories'
+       sampling draws it to.
    * - testpin
-     - the doubler and test mirror fed by a held-current source of kit devices at x = 1, 4 and 7 uA, ITEST
-       into a pin held at 0.6 V
+     - the doubler and test mirror fed by a held-current source of kit devices at x = 1, 4 and 7 uA,
+       with 4 uA sources in place of the bias cell's outputs, ITEST into a pin held at 0.6 V
    * - adc16
      - the whole circuit converting 16 currents from 0.2 to 7.8 uA at 500 kS/s
    * - convert
@@ -615,46 +652,11 @@ The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread 
 8-core build machine (signoff sim of adc16, schematic: 18 min 22 s for tt and ff_hot together, 19 min 44 s
 for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
 
-The whole of CI (.ci/run in a clean clone with an empty HOME, on this project's 8-core build machine,
-2026-12-24, commit afe287a) took 2757 s (46 min) of wall time as it printed itself, and 11327 s of user
-and 57 s of system CPU time as /usr/bin/time reported for it. It ended with SIGNOFF OPEN for lansi (the
-three pending rows) and SIGNOFF PASS for si_memory, and exit status 0. That is about one and a half times
-the 30 minutes that CI aims at. The time goes to two checks of signoff/lansi.toml, as signoff printed
-them: spec took 1430 s and faults 1200 s; the remaining 127 s went to the installation, the build, the
-tests and si_memory's configuration.
+The settle bench took 97 to 118 s a corner on one thread in the runs of the Performance table, so CI
+runs it at ff_hot alone.
 
-- spec: the locked order of the rows starts adc16 after the 26 runs of the hold, cft, ripple, fvf and
-  doubler rows, and each adc16 corner then runs for 17 to 21 minutes on one thread (in a signoff sim run
-  of adc16 at tt with ngspice's rusage: 162880 time points, 28 % of them rejected, 89 % of the time in
-  loading the device models), so spec cannot end much before about 23 minutes on 8 cores.
-- faults: signoff gives each of the three faults of signoff/lansi.toml an equal share of the cores (two),
-  and the fault on a digit source reruns the dnl row, 27 runs of the model bench, two at a time.
+CI time
+~~~~~~~
 
-The model bench's stage transient was given a largest step of 1 ns and its sweeps away from the
-comparator thresholds a coarser step before this run (note "Model bench stopped by a time step in one
-sample"), which cut the bench from about 125 s to about 90 s a run; the CI run before that change, on
-commit 39ecc89, spent 2100 s in spec. Looser solver tolerances for adc16 and the model bench were tried
-afterwards and not kept, because they moved the held currents by up to 2.3 LSB (note "Looser solver
-tolerances to shorten CI"); a shorter adc16 transient has not been tried.
-
-A second run of .ci/run in the same way on commit 7d0e22e, which changed only an argument list of the
-model bench and the documents, also ended with exit status 0 (SIGNOFF OPEN for lansi, SIGNOFF PASS for
-si_memory) and took 3078 s of wall time, 12534 s of user and 69 s of system CPU time (spec 1542 s,
-faults 1364 s).
-
-A run of .ci/run in the same way on commit 06aca2d (the whole-circuit harness's start levels
-for the doubler's output-side regulator, and documents), ended with exit status 0, SIGNOFF OPEN for lansi
-(the three pending rows) and SIGNOFF PASS for si_memory. It took 3629 s (60 min) of wall time as it
-printed itself, and 15219 s of user and 83 s of system CPU time as /usr/bin/time reported for it; spec
-took 1956 s and faults 1500 s. Each adc16 corner ran for 1406 to 1439 s and a model bench run for 108 to
-150 s, against 17 to 21 minutes and about 90 s in the run on afe287a, with the same figures; the model
-bench does not include the harness that changed, and why the same runs took longer on that day was not
-analysed. CI stays about twice the 30 minutes that it aims at.
-
-The last run of .ci/run, in the same way on commit 57a4b6a (documents changed since 06aca2d), ended with
-exit status 0, SIGNOFF OPEN for lansi (the three pending rows) and SIGNOFF PASS for si_memory, printed the
-same figures in build/signoff/lansi/spec/values.csv, and took 3481 s (58 min) of wall time as it printed
-itself, and 14726 s of user and 82 s of system CPU time as /usr/bin/time reported for it (spec 1864 s,
-faults 1447 s).
-
-
+The last recorded run of .ci/run, on commit 57a4b6a in a clean clone with an empty HOME on this
+project's 8-core build machine, took 3481 s of wall time and 14726 s of user and 82 s of system CPU time.

@@ -28,12 +28,16 @@ voltage.
 
 The figures below come from the sign-off run that .ci/run made in a clean clone of commit afe287a on
 2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
-for the drawn memory. The runs of .ci/run on commits 06aca2d and 57a4b6a printed the same figures in every row;
-the last took 3481 s of wall time (doc/datasheet.rst gives the breakdown). Every bench that contains si_memory simulates its netlist extracted from the layout
-(extracted), the doubler and testpin benches contain only schematics, and the model rows use the model
-fitted to transistor runs at the same corner and sample. A range is the least and the greatest of eight
-fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason, and
-the datasheet (doc/datasheet.rst) gives the same table with the reasons for what is not met.
+for the drawn memory. The runs of .ci/run on commits 06aca2d and 57a4b6a printed the same figures in
+every row; the last took 3481 s of wall time (doc/datasheet.rst, section "CI time"). The residue_settling
+row came later, and its figures come from `signoff sim signoff/lansi.toml settle --corner CORNER
+--samples 0` on commit 6f0ecb5 on 2026-12-24. Every bench that contains si_memory simulates its netlist
+extracted from the layout (extracted), and the other blocks as schematics. The doubler bench contains
+si_memory, which takes the residue, so its figure is marked extracted too. Only testpin contains no
+si_memory (schematic), and the model rows use the model fitted to transistor runs at the same corner and
+sample. A range is the least and the greatest of eight fixed-seed mismatch samples. Rows marked pending
+are listed in signoff/pending with their reason, and the datasheet (doc/datasheet.rst) gives the same
+table with the reasons for what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,10 +52,11 @@ the datasheet (doc/datasheet.rst) gives the same table with the reasons for what
 | hold_error: signal-dependent hold error, 0 to 8 uA | 30 nA | 16.8 | 27.7 | 15.8 | extracted | met |
 | cft_reduction: feedthrough at 4 uA against the reference switch held | at least 80 % | 89.1 | 86.4 | 90.4 | extracted | met |
 | cft_reduction_mismatch: the same, eight samples | at least 80 % at tt | 45.3 to 91.9 in seven samples, no operating point in sample 5 | | | extracted | missed, pending |
+| residue_settling (the project's own): residue 115 ns after the join against its settled value, stepped 14 to 2 and 2 to 14 uA | 6.25 nA at ff_hot | 14.0 | 17.0 | 17.0 | extracted | missed, pending |
 | supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6605 | 7253 | 6021 | extracted | missed, pending |
 | supply_ripple_100mv (stretch) | 31 nA | 8100 | 8250 | 7251 | extracted | missed, gates nothing |
 | follower_pm: follower loop phase margin | at least 60 deg | 71.7 | 66.4 | 83.3 | extracted | met |
-| doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.2 | 72.0 | 67.0 | schematic | met |
+| doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.2 | 72.0 | 67.0 | extracted | met |
 | test_pin: test-pin current against the held current | 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
 | test_pin_mismatch: the same, eight samples | 2 % at tt | 0.39 to 20.9 | | | schematic | missed, pending |
 | logic_bench: failures of the logic testbench | 0 | 0 | | | model and RTL | met |
@@ -64,12 +69,19 @@ the datasheet (doc/datasheet.rst) gives the same table with the reasons for what
 The design review's findings and what covers each are in doc/design_review.rst, the range crossings in
 doc/crossings.rst, and each design failure with its cause and fix in doc/failures/.
 
-Every feedback loop has its stability shown by a loop-gain bench: fvf breaks the follower loop of the
-memory in both phases at 0, 8 and 15 uA, and doubler breaks each of the doubler's two regulation loops
-(input and output cascode) at 2, 8 and 14 uA; each prints the worst phase margin. The bias cell's
-reference diode takes its cascode gate from a mirror of its own current; that loop reaches the reference
-node only through the cascode's source, so its gain is far below one (a hand argument, with no loop-gain
-bench). No block is self-biased: every standing current is mirrored from the IREF pin by the bias cell.
+Every feedback loop has its stability shown by a loop-gain bench, and neither bench breaks its loop.
+fvf drives the follower's input (the gate of M3) with a small-signal source on top of VREF, in both
+phases at 0, 8 and 15 uA. doubler drives the reference gate of one of the doubler's two regulators
+(input and output cascode) through 1 ohm while the other is held, at 2, 8 and 14 uA of held current,
+with the residue taken by the memory or by the replica. Each bench takes the closed-loop response H
+from that gate to the node that the loop holds (VS, or the cascode's source) and derives the loop gain
+as T = H / (1 - H), which holds because the loop's error voltage is exactly the input of its amplifier
+(for the follower, the gate-source voltage of M3). Each prints the worst phase margin.
+
+The bias cell's reference diode takes its cascode gate from a mirror of its own current. That loop
+reaches the reference node only through the cascode's source, so its gain is far below one (a hand
+argument, with no loop-gain bench). No block is self-biased, because every standing current is mirrored
+from the IREF pin by the bias cell.
 
 ![si_memory layout](doc/img/si_memory.png)
 
@@ -87,16 +99,20 @@ make check
 
 `make typ IIN=3.2u` builds the controller, makes the Python environment in .venv and converts one current
 at the typical corner on the whole circuit, with si_memory extracted from its layout and the other blocks
-as schematics, printing for example `IIN=3.2u code=52 (si_memory extracted, other blocks schematic)` (the line that it printed on 2026-12-24 on commit 5bca0d6 and on the commit that follows it). A value that is not a current, a negative one or an empty one is refused with a one-line message.
-A value above 8 uA is converted and reported as clipped at full scale.
-`make check` builds everything from source, runs the tests, prints the open items of signoff/pending and runs
-`signoff run` on each configuration in signoff/. .ci/run installs the system packages and calls it.
+as schematics, printing for example `IIN=3.2u code=52 (si_memory extracted, other blocks schematic)` (the
+line that it printed on 2026-12-24 on commit 5bca0d6 and on the commit that follows it). The words in
+parentheses name the blocks that have a layout key in signoff/lansi.toml, which the run simulates
+extracted, and a configuration that cannot be read stops it before the simulation. A value that is not a
+current, a negative one or an empty one is refused with a one-line message. A value above 8 uA is
+converted and reported as clipped at full scale. `make check` builds everything from source, runs the
+tests, prints the open items of signoff/pending and runs `signoff run` on each configuration in signoff/.
+.ci/run installs the system packages and calls it.
 
 | Target | What it does |
 |---|---|
 | `make typ IIN=...` | one conversion at typical, whole circuit with si_memory extracted |
 | `make check` | build, tests, open items, sign-off |
-| `make corners` | every transistor bench at tt, ss_cold and ff_hot |
+| `make corners` | hold, cft, ripple, fvf, doubler, testpin and adc16 at tt, ss_cold and ff_hot |
 | `make mc` | the memory and test-pin benches over eight fixed-seed mismatch samples |
 | `make testmode` | what a tester reads from ITEST in test mode at 1, 4 and 7 uA at tt, ss_cold and ff_hot, with si_memory extracted, printed as a table at the end (nine runs, three at a time, about an hour) |
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
@@ -107,11 +123,12 @@ A value above 8 uA is converted and reported as clipped at full scale.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, Icarus Verilog, KLayout with its Python module, Python 3.11 with
-venv, the IHP SG13G2 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and a
-system Python that has the yaml module, and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending.
+The project needs ngspice 45 with OSDI, Icarus Verilog, KLayout with its Python module, Magic and netgen
+(signoff extracts si_memory with Magic and matches it with netgen for LVS), Python 3.11 with venv, the
+IHP SG13G2 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and a system
+Python that has the yaml module, and `signoff`, the project's sign-off tool. `signoff run` ends with one
+verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list in signoff/pending.
 
 ## Layout of the project
 
@@ -123,6 +140,7 @@ signoff/pending.
 | flow/ | the OpenROAD-flow-scripts set-up of the controller and flow/run.sh, which runs it and prints its figures |
 | model/ | the real-number model of the analog part, its testbenches and the model bench's deck |
 | lansi/ | Python measurement code used by the benches' post scripts and the model bench, and the `make typ` front end |
-| tests/ | pytest tests, the logic testbench and reset test (tests/rtl/), tests/cases/ and tests/fixtures/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review, the model (doc/model.rst) and one note a design failure (doc/failures/) |
+| tests/ | pytest tests, the logic testbench and reset test (tests/rtl/), the adc16 codes and ideal model parameters (tests/cases/) and the planted faults (tests/faults/) |
+| layout/ | layout/si_memory.py, which draws si_memory with the kit's PCells |
+| signoff/ | the sign-off configurations of the macro and of si_memory, their locked limits and the pending list |
+| doc/ | the datasheet, the design review, the range crossings (doc/crossings.rst), the model (doc/model.rst), one note a design failure (doc/failures/) and the figures (doc/img/) |
