@@ -21,7 +21,7 @@ Two causes were found in copies of the run deck run by hand at ff_hot:
 - In operation Vref sits far below its DC level, because each closing of S2 lifts the bootstrap's
   lower plate to VR and takes that charge through the 1 Mohm filter. In a 14 us run of cycles 0 and 1
   repeated at 4 uA of input, Vref settled at 0.690 V against 0.756 V at its DC operating point, and VS
-  of both memories about 48 mV lower than in the first microsecond. The bench ran 1 us from the operating point, so Vref was still falling by
+  of both memories followed it down. The bench ran 1 us from the operating point, so Vref was still falling by
   several mV a cycle when the residue was read.
 - With the clock stopped, Vref relaxes back towards its DC level, VCP moves, and memory A's held
   current droops. The value 900 ns after the join therefore drifts by 2 to 16 nA per us, depending on
