@@ -5,7 +5,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := hold cft ripple fvf doubler testpin adc16
+BENCHES := hold cft ripple fvf doubler settle testpin adc16
 CROSSING_BENCHES := fvf hold doubler testpin convert
 CROSSINGS := ss_cold_hv ff_hot_lv tt_passives_wcs tt_passives_bcs
 IIN ?=
@@ -17,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: help setup rtl typ corners mc crossings check test pending signoff core lvs model logic testmode clean
 
 help:
-	@echo "make typ IIN=3.2u   convert one input current at the typical corner (schematic)"
+	@echo "make typ IIN=3.2u   convert one input current at the typical corner on the whole circuit"
 	@echo "make check          build from source, run the tests and every sign-off configuration"
 	@echo "make corners        run the transistor benches at tt, ss_cold and ff_hot"
 	@echo "make mc             run the transistor benches over the fixed-seed mismatch samples"

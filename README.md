@@ -112,7 +112,7 @@ tests, prints the open items of signoff/pending and runs `signoff run` on each c
 |---|---|
 | `make typ IIN=...` | one conversion at typical, whole circuit with si_memory extracted |
 | `make check` | build, tests, open items, sign-off |
-| `make corners` | hold, cft, ripple, fvf, doubler, testpin and adc16 at tt, ss_cold and ff_hot |
+| `make corners` | hold, cft, ripple, fvf, doubler, settle, testpin and adc16 at tt, ss_cold and ff_hot |
 | `make mc` | the memory and test-pin benches over eight fixed-seed mismatch samples |
 | `make testmode` | what a tester reads from ITEST in test mode at 1, 4 and 7 uA at tt, ss_cold and ff_hot, with si_memory extracted, printed as a table at the end (nine runs, three at a time, about an hour) |
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
