@@ -24,7 +24,7 @@ help:
 	@echo "make crossings      run the shortest bench of each block at the range crossings"
 	@echo "make core, make lvs draw si_memory; DRC, LVS, extraction and the memory benches on it"
 	@echo "make testmode       what a tester reads from ITEST in test mode at 1, 4 and 7 uA, every corner"
-	@echo "make model          the model bench at tt, its plots and its codes against the adc16 codes"
+	@echo "make model          the model bench at tt, its plots and its codes against a fresh adc16 run at tt"
 	@echo "make logic          logic bench, reset test and the OpenROAD flow of the controller"
 
 # python environment
@@ -101,13 +101,18 @@ lvs: setup rtl core
 	  signoff sim signoff/lansi.toml $$bench --corner tt --out build/lvs/$$bench || exit 1; \
 	done 2>&1 | tee build/lvs.log
 
-# the model bench at tt, its figures, and the model's codes against the transistors' adc16 codes
+# the model bench at tt and, beside it, a fresh adc16 run at tt, whose sixteen codes the model fitted
+# at tt must reproduce
 model: setup rtl core
 	$(PY) -m pip install --quiet -e '.[plot]'
-	rm -rf build/model
-	@# a missed row still leaves the run's files; the report refuses a run that did not finish
-	-signoff sim signoff/lansi.toml model --corner tt --samples 0 --out build/model 2>&1 | tee build/model.log
-	$(PY) -m lansi.model_report build/model/spec/model/tt doc/img tests/cases/adc16_tt.dat
+	rm -rf build/model build/model-adc16
+	@# a missed row still leaves a run's files; the report refuses a run that did not finish
+	@mkdir -p build; \
+	signoff sim signoff/lansi.toml adc16 --corner tt --samples 0 --out build/model-adc16 > build/model-adc16.log 2>&1 & \
+	adc16=$$!; \
+	signoff sim signoff/lansi.toml model --corner tt --samples 0 --out build/model 2>&1 | tee build/model.log; \
+	wait $$adc16; tail -n 6 build/model-adc16.log
+	$(PY) -m lansi.model_report build/model/spec/model/tt doc/img build/model-adc16/spec/adc16/tt
 
 # OpenROAD-flow-scripts in build/flow; fails on a negative slack or a routing violation
 logic: setup

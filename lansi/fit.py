@@ -1,6 +1,7 @@
 """Model parameters from the block simulations of the model bench.
 
-Currents are signal currents in uA: the memory current less the standing current J.
+Currents are signal currents in uA: the memory current less the standing current J that the pin's
+sink carries at the same corner and sample.
 """
 
 import math
@@ -10,74 +11,129 @@ import numpy as np
 
 from .datafile import DataError, read_table
 
-STANDING_UA = 4.0
 MEMORY_RANGE_UA = (2.0, 14.0)
 PARAMETERS = (
-    "hold_c0", "hold_c1", "hold_c2", "hold_c3",
-    "doubler_gain", "doubler_offset", "sub1", "sub2",
-    "thr_lo", "thr_hi", "noise",
+    "input_c0", "input_c1", "input_c2", "input_c3",
+    "hold_a_c0", "hold_a_c1", "hold_a_c2", "hold_a_c3",
+    "hold_b_c0", "hold_b_c1", "hold_b_c2", "hold_b_c3",
+    "doubler_gain", "doubler_offset", "doubler_c2", "doubler_c3", "residue_c2", "residue_c3",
+    "sub1", "sub2", "thr_lo", "thr_hi", "noise",
 )
 IDEAL = {
-    "hold_c0": 0.0, "hold_c1": 0.0, "hold_c2": 0.0, "hold_c3": 0.0,
-    "doubler_gain": 2.0, "doubler_offset": 0.0, "sub1": 4.0, "sub2": 8.0,
-    "thr_lo": 3.0, "thr_hi": 5.0, "noise": 0.0,
+    "input_c0": 0.0, "input_c1": 1.0, "input_c2": 0.0, "input_c3": 0.0,
+    "hold_a_c0": 0.0, "hold_a_c1": 0.0, "hold_a_c2": 0.0, "hold_a_c3": 0.0,
+    "hold_b_c0": 0.0, "hold_b_c1": 0.0, "hold_b_c2": 0.0, "hold_b_c3": 0.0,
+    "doubler_gain": 2.0, "doubler_offset": 0.0, "doubler_c2": 0.0, "doubler_c3": 0.0,
+    "residue_c2": 0.0, "residue_c3": 0.0, "sub1": 4.0, "sub2": 8.0, "thr_lo": 3.0, "thr_hi": 5.0, "noise": 0.0,
 }
+STANDING_RANGE_UA = (3.0, 5.0)
 
 
 class FitError(ValueError):
     pass
 
 
-def signal_ua(amperes):
-    return np.asarray(amperes, dtype=float) * 1e6 - STANDING_UA
+def _points(x, y, name, least, span):
+    x = np.asarray(x, dtype=float).ravel()
+    y = np.asarray(y, dtype=float).ravel()
+    if x.size != y.size:
+        raise FitError(f"{name}: {x.size} and {y.size} values differ in number")
+    if x.size < least:
+        raise FitError(f"{name}: need at least {least} points, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError(f"{name}: non-finite value")
+    if np.ptp(x) < span:
+        raise FitError(f"{name}: the points span only {np.ptp(x):.3g} uA, need {span} uA")
+    return x, y
 
 
-def fit_hold(sampled, held):
-    """Cubic hold error e(s) = held - sampled, all in uA of signal, as (c0, c1, c2, c3)."""
-    s = np.asarray(sampled, dtype=float)
-    h = np.asarray(held, dtype=float)
-    if s.size != h.size:
-        raise FitError("hold: sampled and held differ in length")
-    if s.size < 5:
-        raise FitError(f"hold: need at least five points for a cubic, got {s.size}")
-    if np.ptp(s) < 4.0:
-        raise FitError(f"hold: sampled currents span only {np.ptp(s):.3g} uA")
-    coefficients = np.polynomial.polynomial.polyfit(s, h - s, 3)
-    return tuple(float(c) for c in coefficients)
+def fit_input(pin, held):
+    """Memory A's held signal against the pin current: cubic (c0, c1, c2, c3) and worst misfit in uA."""
+    p, h = _points(pin, held, "input", 5, 6.0)
+    coefficients = np.polynomial.polynomial.polyfit(p, h, 3)
+    misfit = h - np.polynomial.polynomial.polyval(p, coefficients)
+    return tuple(float(c) for c in coefficients), float(np.max(np.abs(misfit)))
 
 
-def fit_stage(sweeps):
-    """Doubler gain and offset and both digit sources from dc sweeps of the held current.
+def fit_hold(sampled, held, shifted=None):
+    """Cubic hold error e(s) = held - sampled: (c0, c1, c2, c3), worst misfit and shift, in uA.
 
-    sweeps maps the digit d (0, 1, 2) to (held, sampled) arrays in uA of signal. Only points
-    whose residue keeps the sampling memory inside its range enter the fit of
-    r = gain * held + offset - sub(d).
+    Points flagged in shifted were sampled from another driver (memory A from the pin). They share
+    the cubic's shape and take a constant of their own, returned as the shift, so at least one point
+    must be unflagged.
+    """
+    s, h = _points(sampled, held, "hold", 5, 4.0)
+    flags = np.zeros(s.size, dtype=bool) if shifted is None else np.asarray(shifted, dtype=bool).ravel()
+    if flags.size != s.size:
+        raise FitError("hold: the flags and the points differ in number")
+    if flags.all():
+        raise FitError("hold: every point is shifted, so the cubic has no constant")
+    columns = [np.ones_like(s), s, s**2, s**3]
+    if flags.any():
+        columns.append(flags.astype(float))
+    a = np.column_stack(columns)
+    if a.shape[0] <= a.shape[1]:
+        raise FitError(f"hold: {a.shape[0]} points leave no check on {a.shape[1]} coefficients")
+    solution, *_ = np.linalg.lstsq(a, h - s, rcond=None)
+    misfit = (h - s) - a @ solution
+    shift = float(solution[4]) if flags.any() else 0.0
+    return tuple(float(c) for c in solution[:4]), float(np.max(np.abs(misfit))), shift
+
+
+def fit_stage(sweeps, standing):
+    """Doubler gain, offset and curvature and both digit sources from dc sweeps of the held current.
+
+    sweeps maps the digit d (0, 1, 2) to (held, sampled) arrays in uA of signal. The residue r that
+    the sampling memory takes follows from the held current h as
+
+        r = gain h + c2 h^2 + c3 h^3 + offset - sub(d) + k2 r^2 + k3 r^3
+
+    where the terms in r stand for the doubler's output moving with the level of the residue node.
+    Only points whose residue keeps the sampling memory inside its range enter the fit.
     """
     if sorted(sweeps) != [0, 1, 2]:
         raise FitError("stage: need sweeps for the digits 0, 1 and 2")
+    low, high = (limit - standing for limit in MEMORY_RANGE_UA)
     rows, targets = [], []
-    low, high = (limit - STANDING_UA for limit in MEMORY_RANGE_UA)
     for digit, (held, sampled) in sweeps.items():
         held = np.asarray(held, dtype=float)
         sampled = np.asarray(sampled, dtype=float)
+        if held.size != sampled.size:
+            raise FitError(f"stage: digit {digit} has sweeps of different lengths")
         inside = (sampled >= low) & (sampled <= high)
         if np.count_nonzero(inside) < 5:
             raise FitError(f"stage: digit {digit} has fewer than five points in the memory range")
         for x, r in zip(held[inside], sampled[inside]):
-            rows.append([x, 1.0, -1.0 * (digit == 1), -1.0 * (digit == 2)])
+            rows.append([x, x * x, x**3, 1.0, -1.0 * (digit == 1), -1.0 * (digit == 2), r * r, r**3])
             targets.append(r)
     a, b = np.array(rows), np.array(targets)
     solution, *_ = np.linalg.lstsq(a, b, rcond=None)
     residual = b - a @ solution
-    gain, offset, sub1, sub2 = (float(v) for v in solution)
+    gain, c2, c3, offset, sub1, sub2, k2, k3 = (float(v) for v in solution)
     return {
         "doubler_gain": gain,
+        "doubler_c2": c2,
+        "doubler_c3": c3,
         "doubler_offset": offset,
+        "residue_c2": k2,
+        "residue_c3": k3,
         "sub1": sub1,
         "sub2": sub2,
         "stage_fit_rms": float(np.sqrt(np.mean(residual**2))),
         "stage_fit_worst": float(np.max(np.abs(residual))),
     }
+
+
+def stage_residue(values, held, digit, steps=20):
+    """The residue of the fitted stage for the held current and the digit, by fixed-point steps."""
+    sub = (0.0, values["sub1"], values["sub2"])[digit]
+    h = np.asarray(held, dtype=float)
+    linear = (values["doubler_offset"] + h * (values["doubler_gain"] + h * (values["doubler_c2"]
+              + h * values["doubler_c3"])) - sub)
+    r = linear
+    for _ in range(steps):
+        r = linear + r * r * (values["residue_c2"] + r * values["residue_c3"])
+    return r
 
 
 def threshold(held, difference, name):
@@ -126,52 +182,63 @@ def sampled_noise(frequency, sample_density, sample_gain, hold_density, doubler_
     }
 
 
-def sweep(folder, digit, columns):
-    """One digit's dc sweep from its two halves, down and up from the middle, in rising order."""
-    down = read_table(folder / f"stage_{digit}_down.dat", columns)
-    up = read_table(folder / f"stage_{digit}_up.dat", columns)
+def sweep(folder, digit):
+    """One digit's dc sweep from its two halves, down and up from the middle, in rising order.
+
+    Its columns are the swept source, the current that reaches HIN and the residue that memory A
+    takes; the rising half of the digit-0 sweep also has both comparators' decision nodes, which are
+    left out here.
+    """
+    down = read_table(folder / f"stage_{digit}_down.dat", 3)
+    up = read_table(folder / f"stage_{digit}_up.dat", 5 if digit == 0 else 3)[:, :3]
     if down[0, 0] != up[0, 0]:
         raise FitError(f"digit {digit}: the two halves of the sweep start at different currents")
     table = np.vstack([down[::-1], up[1:]])
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise FitError(f"digit {digit}: the sweep does not rise through its points")
+    if np.any(np.diff(table[:, 1]) <= 0):
+        raise FitError(f"digit {digit}: the held current does not rise through the sweep")
     return table
 
 
-def fit_folder(folder, points):
-    """Every parameter from the data files of one fit run, plus figures of the fit itself.
+def read_standing(folder):
+    """Standing current J of the pin's sink in uA, from the operating point with no pin current."""
+    path = Path(folder) / "standing.dat"
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "standing":
+        raise DataError(f"{path}: not a 'standing VALUE' line")
+    try:
+        standing = float(fields[1]) * 1e6
+    except ValueError:
+        raise DataError(f"{path}: not a number: {fields[1]!r}") from None
+    low, high = STANDING_RANGE_UA
+    if not low <= standing <= high:
+        raise FitError(f"{path}: standing current {standing:.4g} uA lies outside {low} to {high} uA")
+    return standing
 
-    The hold transfer is memory B's, sampled and held, in the first points rows of stage.dat.
-    """
+
+def fit_sweeps(folder, standing):
+    """Stage and comparator parameters from the dc sweeps of one fit run."""
     folder = Path(folder)
-    stage = read_table(folder / "stage.dat", 5)
-    if stage.shape[0] < points:
-        raise FitError(f"{folder / 'stage.dat'}: expected at least {points} stage points")
-    sampled, held = signal_ua(stage[:points, 3]), signal_ua(stage[:points, 4])
-    c0, c1, c2, c3 = fit_hold(sampled, held)
-    error = held - sampled
-    fitted = np.polynomial.polynomial.polyval(sampled, (c0, c1, c2, c3))
-    result = {"hold_c0": c0, "hold_c1": c1, "hold_c2": c2, "hold_c3": c3,
-              "hold_fit_worst": float(np.max(np.abs(error - fitted)))}
-
     sweeps = {}
     for digit in (0, 1, 2):
-        columns = 4 if digit == 0 else 2
-        table = sweep(folder, digit, columns)
-        sweeps[digit] = (signal_ua(table[:, 0]), signal_ua(table[:, 1]))
-        if digit == 0:
-            x = signal_ua(table[:, 0])
-            result["thr_lo"] = threshold(x, table[:, 2], "lower comparator")
-            result["thr_hi"] = threshold(x, table[:, 3], "upper comparator")
-    result.update(fit_stage(sweeps))
+        table = sweep(folder, digit)
+        sweeps[digit] = (table[:, 1] * 1e6 - standing, table[:, 2] * 1e6 - standing)
+    result = fit_stage(sweeps, standing)
+    rising = read_table(folder / "stage_0_up.dat", 5)
+    held = rising[:, 1] * 1e6 - standing
+    result["thr_lo"] = threshold(held, rising[:, 3], "lower comparator")
+    result["thr_hi"] = threshold(held, rising[:, 4], "upper comparator")
+    return result
 
+
+def fit_noise(folder, doubler_gain):
+    folder = Path(folder)
     sample = read_table(folder / "noise_sample.dat", 3)
     hold_noise = read_table(folder / "noise_hold.dat", 2)
     if sample.shape[0] != hold_noise.shape[0] or np.any(sample[:, 0] != hold_noise[:, 0]):
         raise FitError("noise: the two spectra have different frequencies")
-    result.update(sampled_noise(sample[:, 0], sample[:, 1], sample[:, 2], hold_noise[:, 1],
-                                result["doubler_gain"]))
-    return result
+    return sampled_noise(sample[:, 0], sample[:, 1], sample[:, 2], hold_noise[:, 1], doubler_gain)
 
 
 def write_parameters(path, values, comment):
@@ -195,6 +262,8 @@ def read_parameters(path):
         fields = text.split()
         if len(fields) != 2 or fields[0] not in PARAMETERS:
             raise DataError(f"{path}:{number}: not a parameter line: {line!r}")
+        if fields[0] in values:
+            raise DataError(f"{path}:{number}: {fields[0]} given twice")
         try:
             values[fields[0]] = float(fields[1])
         except ValueError:

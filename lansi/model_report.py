@@ -1,4 +1,4 @@
-"""Transfer, DNL and INL of the fitted model, and its codes against the transistors' adc16 codes."""
+"""Transfer, DNL and INL of the fitted model, and its codes against those of an adc16 run."""
 
 import sys
 from pathlib import Path
@@ -21,6 +21,20 @@ def linearity(code):
     inl = np.cumsum(dnl)
     inl -= np.linspace(inl[0], inl[-1], inl.size)
     return np.arange(1, CODES - 1), dnl, inl
+
+
+def adc16_codes(run):
+    """Currents in A and codes of a finished adc16 run, from its folder."""
+    path = Path(run) / "adc16.dat"
+    table = read_table(path, 2, rows=ADC16_ROWS)
+    current, code = table[:, 0], table[:, 1]
+    if np.any(np.diff(current) <= 0):
+        raise DataError(f"{path}: the currents do not rise")
+    if np.any(current <= 0) or np.any(current > 10e-6):
+        raise DataError(f"{path}: a current lies outside 0 to 10 uA")
+    if np.any(code != np.round(code)) or np.any(code < 0) or np.any(code >= CODES):
+        raise DataError(f"{path}: codes must be whole numbers from 0 to {CODES - 1}")
+    return current, code
 
 
 def worst_difference(model_codes, transistor_codes):
@@ -66,30 +80,30 @@ def plots(ramp, out, where):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        print("usage: python3 -m lansi.model_report RUN_FOLDER IMAGE_FOLDER ADC16_CODES", file=sys.stderr)
+        print("usage: python3 -m lansi.model_report MODEL_RUN IMAGE_FOLDER ADC16_RUN", file=sys.stderr)
         return 2
-    run, out, cases = (Path(a) for a in argv)
+    run, out, adc16 = (Path(a) for a in argv)
     try:
         log = run / "command.log"
         if not log.is_file() or "residue_error_lsb = " not in log.read_text():
             raise DataError(f"{run}: the model bench did not finish there (no residue_error_lsb in command.log)")
         ramp = read_table(run / "ramp_codes.txt", 2)
-        transistors = read_table(cases, 2, rows=ADC16_ROWS)
+        currents, codes = adc16_codes(adc16)
         params = run / "model_quiet.params"
         if not params.is_file():
             raise DataError(f"{params}: missing")
         binary = icarus(run, "convert", ["model/tb_convert.sv", "model/lansi_model.sv", "rtl/lansi_ctrl.sv"])
-        model_codes = convert(run, binary, params, transistors[:, 0] / 1e-6, "adc16")
-        difference = worst_difference(model_codes, transistors[:, 1])
+        model_codes = convert(run, binary, params, currents / 1e-6, "adc16")
+        difference = worst_difference(model_codes, codes)
         out.mkdir(parents=True, exist_ok=True)
         plots(ramp, out, "tt, si_memory extracted")
     except (DataError, BenchError, ValueError, OSError) as error:
         print(f"model_report: {error}", file=sys.stderr)
         return 1
-    for current, ours, theirs in zip(transistors[:, 0], model_codes, transistors[:, 1]):
+    for current, ours, theirs in zip(currents, model_codes, codes):
         print(f"IIN {current / 1e-6:.4f} uA: model {ours:.0f}, transistors {theirs:.0f}")
     print(f"model_adc16_difference_lsb = {difference}")
-    print(f"(codes of the model fitted at tt against {cases}, one LSB is {LSB * 1e9:.1f} nA)")
+    print(f"(codes of the model fitted at tt against the adc16 run in {adc16}, one LSB is {LSB * 1e9:.1f} nA)")
     return 0
 
 

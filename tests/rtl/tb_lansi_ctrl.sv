@@ -45,9 +45,15 @@ module tb_lansi_ctrl;
     endfunction
 
     // reference transfer from the model's own parameters, noise left out
-    function automatic real stored(input real sampled);
-        return sampled + model.hold_c0 + model.hold_c1 * sampled + model.hold_c2 * sampled ** 2
-               + model.hold_c3 * sampled ** 3;
+    function automatic real cubic(input real x, input real c0, input real c1, input real c2, input real c3);
+        return c0 + x * (c1 + x * (c2 + x * c3));
+    endfunction
+
+    // the residue sampled in a cycle is held in the next, by memory A in the odd cycles
+    function automatic real stored(input real sampled, input integer stage);
+        if (stage % 2 == 1)
+            return sampled + cubic(sampled, model.hold_a_c0, model.hold_a_c1, model.hold_a_c2, model.hold_a_c3);
+        return sampled + cubic(sampled, model.hold_b_c0, model.hold_b_c1, model.hold_b_c2, model.hold_b_c3);
     endfunction
 
     function automatic integer digit_of(input real held);
@@ -55,16 +61,19 @@ module tb_lansi_ctrl;
     endfunction
 
     function automatic real residue_of(input real held, input integer digit);
-        real subtracted;
+        real subtracted, linear, value;
         subtracted = (digit == 2) ? model.sub2 : (digit == 1) ? model.sub1 : 0.0;
-        return model.doubler_gain * held + model.doubler_offset - subtracted;
+        linear = cubic(held, model.doubler_offset, model.doubler_gain, model.doubler_c2, model.doubler_c3) - subtracted;
+        value = linear;
+        for (int i = 0; i < 20; i++) value = linear + value * value * (model.residue_c2 + value * model.residue_c3);
+        return value;
     endfunction
 
-    // held current in cycle 1 to 7 of a conversion of the input x
+    // held current in cycle 1 to 7 of a conversion of the pin current x
     function automatic real stage_current(input real x, input integer stage);
         real held;
-        held = stored(x);
-        for (int k = 1; k < stage; k++) held = stored(residue_of(held, digit_of(held)));
+        held = cubic(x, model.input_c0, model.input_c1, model.input_c2, model.input_c3);
+        for (int k = 1; k < stage; k++) held = stored(residue_of(held, digit_of(held)), k + 1);
         return held;
     endfunction
 
@@ -78,9 +87,12 @@ module tb_lansi_ctrl;
     logic ideal;
     initial begin
         #0.001;
-        ideal = model.hold_c0 == 0.0 && model.hold_c1 == 0.0 && model.hold_c2 == 0.0 && model.hold_c3 == 0.0
-                && model.doubler_gain == 2.0 && model.doubler_offset == 0.0 && model.sub1 == 4.0
-                && model.sub2 == 8.0 && model.thr_lo == 3.0 && model.thr_hi == 5.0;
+        ideal = model.input_c0 == 0.0 && model.input_c1 == 1.0 && model.input_c2 == 0.0 && model.input_c3 == 0.0
+                && model.hold_a_c0 == 0.0 && model.hold_a_c1 == 0.0 && model.hold_a_c2 == 0.0 && model.hold_a_c3 == 0.0
+                && model.hold_b_c0 == 0.0 && model.hold_b_c1 == 0.0 && model.hold_b_c2 == 0.0 && model.hold_b_c3 == 0.0
+                && model.doubler_gain == 2.0 && model.doubler_offset == 0.0 && model.doubler_c2 == 0.0
+                && model.doubler_c3 == 0.0 && model.residue_c2 == 0.0 && model.residue_c3 == 0.0
+                && model.sub1 == 4.0 && model.sub2 == 8.0 && model.thr_lo == 3.0 && model.thr_hi == 5.0;
         check(model.noise == 0.0, "the parameter file has noise, so the codes cannot be predicted");
     end
 
