@@ -217,8 +217,8 @@ setplot const
 * takes the pin in every other cycle. The sources start at the levels of their waves, because the
 * operating point takes each source's dc value.
 * Each pin current is set just after the cycle 0 before its own, 490 ns before memory A opens on it.
-* The pin's 2 pF settles through the replica with a time constant of about 45 ns at tt, so that is
-* more than ten time constants.
+* The pin's 2 pF settles through the replica with a time constant of 40 to 50 ns at tt, ss_cold and
+* ff_hot, so that is about ten time constants.
 alterparam rforce=1e15
 alterparam rforceb=1e15
 alterparam ihdc=0
