@@ -13,7 +13,8 @@ benches with the circuit as it stood then.
 The supply-ripple attempts also split the supply in copies of the ripple testbench that are not
 committed, with one group of blocks on a second, quiet source of the same voltage.
 The notes on the model come from runs of the model bench through signoff sim, with si_memory
-extracted, and from the fitted model in Icarus with one parameter changed at a time.
+extracted, from hand runs of its fit deck with ngspice, and from the fitted model in Icarus with one
+parameter changed at a time.
 The notes on the controller's flow come from runs of OpenROAD-flow-scripts through flow/run.sh, made on
 2026-12-24.
 
