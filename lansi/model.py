@@ -182,12 +182,14 @@ def ngspice(folder, deck, text):
     log = folder / (Path(deck).stem + ".log")
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.match(line)]
+    steps = [line for line in failures if "timestep too small" in line.lower()]
+    if steps:
+        raise StepError(f"ngspice {deck}: {steps[0]} (see {log})")
     if result.returncode != 0:
         raise BenchError(f"ngspice {deck} exited with {result.returncode}; see {log}")
-    for line in log.read_text().splitlines():
-        if FAILURE.match(line):
-            failure = StepError if "timestep too small" in line.lower() else BenchError
-            raise failure(f"ngspice {deck}: {line.strip()} (see {log})")
+    if failures:
+        raise BenchError(f"ngspice {deck}: {failures[0]} (see {log})")
 
 
 def lead_source():

@@ -1,3 +1,4 @@
+import os
 import shutil
 
 import numpy as np
@@ -436,6 +437,33 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
 ])
 def test_ngspice_failure_lines(line, failed):
     assert bool(model.FAILURE.match(line)) == failed
+
+
+def fake_ngspice(tmp_path, monkeypatch, log, status):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\nprintf '%s\\n' {log!r}\nexit {status}\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("log, status, error", [
+    ('doAnalyses: TRAN:  Timestep too small; time = 1.3e-08: trouble with node "iref"', 1, model.StepError),
+    ('doAnalyses: TRAN:  Timestep too small; time = 1.3e-08: trouble with node "iref"', 0, model.StepError),
+    ("Error: no such vector held", 0, model.BenchError),
+    ("segmentation fault", 139, model.BenchError),
+])
+def test_ngspice_failures_and_which_are_retried(tmp_path, monkeypatch, log, status, error):
+    fake_ngspice(tmp_path, monkeypatch, log, status)
+    with pytest.raises(error) as caught:
+        model.ngspice(tmp_path, "fit.sp", "deck\n")
+    assert (caught.type is model.StepError) == (error is model.StepError)
+
+
+def test_ngspice_clean_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Dynamic gmin stepping completed", 0)
+    model.ngspice(tmp_path, "fit.sp", "deck\n")
+    assert (tmp_path / "fit.sp").read_text() == "deck\n"
 
 
 # make model
