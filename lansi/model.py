@@ -373,15 +373,20 @@ def run(env):
     # The transient takes steps of up to 1 ns, which moves a held current by under 1 nA against
     # steps of up to 0.5 ns; at ss_cold, steps of up to 1.5 or 2 ns stopped on a time step too small.
     # A run that stops so is repeated with smaller steps: 0.5 ns, then 0.25 ns.
+    # The message of a retry names ngspice's log and does not quote it, because signoff voids a run
+    # whose output carries ngspice's words for a failure.
     tries = (("0.5n", "1n"), ("0.5n", "0.5n"), ("0.25n", "0.25n"))
     for number, (step, largest) in enumerate(tries):
         try:
             ngspice(folder, "fit.sp", fit_deck(env, step, largest))
             break
-        except StepError as error:
+        except StepError:
             if number == len(tries) - 1:
                 raise
-            print(f"model: {error}; the fit deck is run again with steps of up to {tries[number + 1][1]}s")
+            kept = folder / f"fit_{largest}.log"
+            (folder / "fit.log").replace(kept)
+            print(f"model: the fit deck's transient stopped with steps of up to {largest}s (log in {kept.name}); "
+                  f"it is run again with steps of up to {tries[number + 1][1]}s")
 
     standing = read_standing(folder)
     values = fit_sweeps(folder, standing)
