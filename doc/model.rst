@@ -248,7 +248,8 @@ worst difference from the transistors' codes.
 .. image:: img/model_transfer.png
 .. image:: img/model_linearity.png
 
-In make model on commit 6aa405d on 2026-12-24 the adc16 run at tt took 20 minutes and met its rows
-(worst code error 1.27 LSB, 169 uW). The model read the same code as the transistors at eight of the
-sixteen currents and one code below at the other eight (0.71, 1.21, 2.73, 3.24, 3.75, 4.25, 5.27 and
-7.8 uA), so the worst difference is 1 LSB. The model bench beside it took 76 s.
+In make model on commit ce3a14a on 2026-12-24 (and the same on commit 6aa405d) the adc16 run at tt took
+22 minutes and met its rows (worst code error 1.27 LSB, 169 uW). The model read the same code as the
+transistors at eight of the sixteen currents and one code below at the other eight (0.71, 1.21, 2.73,
+3.24, 3.75, 4.25, 5.27 and 7.8 uA), so the worst difference is 1 LSB. The model bench beside it took
+76 s and 100 s.
