@@ -98,7 +98,8 @@ A second review of the plan later added the cases listed after the table.
      - .ci/run prints its own wall time. The adc16 times are in the datasheet's verification section.
        Two planted faults stand, each aimed at a short row: a doubler compensation capacitor drawn
        small (caught by doubler_pm) and one gate capacitor of si_memory drawn smaller than its twin
-       (caught by LVS). A digit source of the doubler drawn wide moves the model's DNL (caught by dnl),
+       (caught by LVS). A digit source of the doubler drawn wide moves the model's DNL (caught by dnl_typ, the
+       model's DNL at tt without mismatch),
        and a digit weighted twice in the controller is caught by the logic testbench.
    * - DR-12
      - minor

@@ -238,7 +238,9 @@ wide instead of 8 um. On a patched copy of commit a07579c with the retry of the 
 sim of model at tt with eight samples, 2026-12-24), sub2 rose from 8.05 to 8.28 uA without mismatch and
 the DNL was 1.02 LSB there, and 0.56 to 1.04 LSB over the eight samples. Samples 2, 5, 6 and 8 (1.04,
 0.83, 0.86 and 0.97 LSB) are above the limit, so the dnl row fails at tt. Sample 2 stopped on a time step
-at 1 ns and ran with steps of up to 0.5 ns.
+at 1 ns and ran with steps of up to 0.5 ns. In signoff/lansi.toml the fault is aimed at dnl_typ, a row of
+the project's own that judges the same figure in the one run at tt without mismatch, where the patched
+copy gave 1.02 LSB. That costs one run of the bench in place of the 27 of the locked dnl row.
 
 `make model` runs the bench at tt and, beside it, the adc16 bench at tt (signoff sim with --samples 0 into
 build/model-adc16). lansi/model_report.py draws the model's transfer and linearity from the ramp into
