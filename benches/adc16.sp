@@ -34,9 +34,9 @@ vts0 ts0_in 0 {vddd}
 
 .control
 save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
-* ngspice lowers trtol to 1 in a circuit with XSPICE devices. At 4 the codes and held currents match a
-* run at reltol 2e-5 with a third fewer time points, and at 5 and 7 the run stopped on a time step.
-set xtrtol=4
+* ngspice lowers trtol to 1 in a circuit with XSPICE devices. At 2 the codes and held currents match a
+* run at reltol 2e-5 with a fifth fewer time points, while at 4 and more some corners stopped on a time step.
+set xtrtol=2
 tran 2n 35u
 echo "# iin_A code" > adc16.dat
 
