@@ -32,12 +32,18 @@ vts2 ts2_in 0 {vddd}
 vts1 ts1_in 0 {vddd}
 vts0 ts0_in 0 {vddd}
 
+* time-step marks 6 to 12 ns after each clock fall
+* A sampling switch closes there, 10 ns after the fall. Every other edge follows a corner of the clock,
+* which restarts ngspice's step small. Without these corners the solver at trtol 7 can stride into the
+* sampling edge with a 2 ns step and then stop on a time step too small.
+vmark mark 0 pulse(0 1 231n 2n 2n 2n 250n)
+rmark mark 0 1meg
+
 .control
 save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
-* ngspice lowers trtol to 1 in a circuit with XSPICE devices. At 2 the codes and held currents match a
-* run at reltol 2e-5 with a fifth fewer time points, while at 4 and more some corners stopped on a time step.
-set xtrtol=2
-tran 2n 35u
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, which nearly doubles the time points
+set xtrtol=7
+tran 2n 35u 0 5n
 echo "# iin_A code" > adc16.dat
 
 * conversion n samples at 2.85 us + n * 2 us and is valid 2 us later
