@@ -37,3 +37,7 @@ by up to 2.3 LSB, which is more than the margins of the rows that these benches 
 Fix: none; the project's reltol of 1e-4 and the default trtol stay, and CI keeps the time that these
 benches take. A largest step of 4 ns in adc16 and a two-cycle fit point in the model bench, tried
 before, are in the note "Shorter fit transient with an ideal source in place of memory A".
+
+Later the adc16 bench was found to run at a trtol of 1, not the default of 7, because ngspice lowers it
+in any circuit with XSPICE devices. It now runs at 7 with time-step marks at the sampling edges (note
+"Convergence and run time of the adc16 bench").

@@ -16,6 +16,9 @@ The notes on the model come from runs of the model bench through signoff sim, wi
 extracted, and from the fitted model in Icarus with one parameter changed at a time.
 The notes on the controller's flow come from runs of OpenROAD-flow-scripts through flow/run.sh, made on
 2026-12-24.
+The note on the convergence and run time of the adc16 bench comes from runs of that bench through signoff
+sim on 2026-12-24 and 25, in part in a scratch copy with current probes at the memories, as the note
+describes.
 
 .. toctree::
    :glob:
