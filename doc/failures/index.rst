@@ -17,6 +17,9 @@ extracted, from hand runs of its fit deck with ngspice, and from the fitted mode
 parameter changed at a time.
 The notes on the controller's flow come from runs of OpenROAD-flow-scripts through flow/run.sh, made on
 2026-12-24.
+The note on the convergence and run time of the adc16 bench comes from runs of that bench through signoff
+sim on 2026-12-24 and 25, in part in a scratch copy with current probes at the memories, as the note
+describes.
 
 .. toctree::
    :glob:
