@@ -41,9 +41,18 @@ rmark mark 0 1meg
 
 .control
 save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
-* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, which nearly doubles the time points
-set xtrtol=7
-tran 2n 35u 0 5n
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, which nearly doubles the time points.
+* At tt and ss_cold trtol 7 with a largest step of 5 ns keeps every code of a run at reltol 2e-5. At
+* ff_hot (85 C) any trtol above 1 moved memory B's cycle-1 residue by up to 15 nA (8.8 nA, 0.14 LSB,
+* referred to the input) and one code, so above 27 C the deck keeps trtol 1 and the default largest step
+* (note "Convergence and run time of the adc16 bench").
+if $temp > 27
+  set xtrtol=1
+  tran 2n 35u
+else
+  set xtrtol=7
+  tran 2n 35u 0 5n
+end
 echo "# iin_A code" > adc16.dat
 
 * conversion n samples at 2.85 us + n * 2 us and is valid 2 us later

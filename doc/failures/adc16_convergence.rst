@@ -11,9 +11,9 @@ points at tt, and each corner took 1484 to 1516 s in the last clean CI run.
 At reltol 1e-4 the sixteen codes at tt are those of a run at reltol 2e-5, and the held currents agree
 within 0.4 nA referred to the input. The bench now runs at trtol 7 with a largest step of 5 ns and with
 time-step marks at the sampling edges, in about 40 % less time. At tt that keeps the codes and moves no
-held current by more than 3.8 nA (0.061 LSB) referred to the input. At ff_hot it moves one code, which
+held current by more than 3.8 nA (0.061 LSB) referred to the input. At ff_hot it moved one code, which
 lies within 0.004 LSB of its transition, and the residues of the first four conversions by up to 8.8 nA
-(0.14 LSB) referred to the input (section "Check at ff_hot").
+(0.14 LSB) referred to the input (section "Check at ff_hot"), so above 27 C the bench keeps trtol 1.
 
 Runs
 ----
@@ -306,12 +306,16 @@ not found.
 Kept
 ----
 
-benches/adc16.sp sets xtrtol to 7 and runs the transient with a largest step of 5 ns, with the marks.
-The largest step matters only where nothing switches, where the steps at trtol 7 reached the 2 ns limit,
-and it saved 10 % of the accepted points. The setting meets the bound of these tries at tt. At ff_hot it
-does not (8.75 nA referred to the input, and a code that lies on its transition), and neither does any
-trtol above 1, so there the bench's figures carry that much solver error. The other candidates were not
-tried:
+benches/adc16.sp sets xtrtol to 7 and runs the transient with a largest step of 5 ns, with the marks,
+at tt and ss_cold. The largest step matters only where nothing switches, where the steps at trtol 7
+reached the 2 ns limit, and it saved 10 % of the accepted points. At ff_hot neither that setting nor any
+trtol above 1 meets the bound of these tries (8.75 nA referred to the input, and a code that lies on its
+transition), so the deck keeps trtol 1 and the default largest step (2 ns) when the temperature is above
+27 C, with the marks, as in the row "marks" of the ff_hot table. The choice follows the temperature,
+because that is what the control section can read of the corner. The cause of the larger solver error in
+the first conversions at ff_hot was not found.
+
+The other candidates were not tried:
 
 - The bridges' delays and ramps and the output delay of d_cosim set when the controller's outputs reach
   the output cells, that is the circuit's switch timing, and the time points sit in the switching that
@@ -359,5 +363,6 @@ time, on 2026-12-25. Every row holds at every corner as before, with the same co
      - 1313 / 747
      - 1319 / 750
 
-The run takes 57 to 64 % of its earlier time, so the 1484 to 1516 s a corner of the last CI run would
-become about 850 to 970 s.
+The run takes 57 to 64 % of its earlier time at trtol 7. The deck that keeps trtol 1 above 27 C (the one
+committed with this note's section "Kept") was run at ff_hot in the same way on 2026-12-25. It gave the sixteen codes of the run at reltol 2e-5, code_error_lsb 0.947, inl_lsb 0.566,
+no reversal and 189.73 uW, in 1246 s of CPU time with about fifteen other simulations on the machine.
