@@ -95,6 +95,16 @@ xvtc vtc vtc vdda vdda sg13_lv_pmos w=16u l=0.4u ng=4 as=2.4p ad=2.4p ps=18.4u p
 * and j + 8 ua at the last, whatever the doubler sends into the residue node at the corner. The main
 * run steps j + 0 to j + 8 ua, and the last run samples 14 ua with the supply 25 mV low, the bottom of
 * the ripple, for the saturation margins alone.
+* time-step marks
+* Steps of up to 2 ns need a restart before each opening and 6 to 12 ns after each switch command,
+* where the phase generator's delayed edge follows no source corner.
+vmk1 mk1 0 pulse(0 1 241n 2n 2n 2n 250n)
+rmk1 mk1 0 1meg
+vmk2 mk2 0 pulse(0 1 249n 1n 1n 1n 250n)
+rmk2 mk2 0 1meg
+vmk3 mk3 0 pulse(0 1 6n 2n 2n 2n 125n)
+rmk3 mk3 0 1meg
+
 .control
 * Vref's filter needs microseconds, so the follower gate starts at the reference that a first
 * operating point finds with the switches open.
@@ -104,13 +114,13 @@ set vrefv = $&vrefop
 alterparam gric=$vrefv
 destroy all
 reset
-tran 0.5n 300n
+tran 0.5n 300n 0 2n
 meas tran ibottom find i(vres) at=249n
 set bottomv = $&ibottom
 destroy all
 alterparam base=8u
 reset
-tran 0.5n 300n
+tran 0.5n 300n 0 2n
 meas tran itop find i(vres) at=249n
 let gain = (itop - $bottomv) / 8e-6
 let stepnew = 1e-6 / gain
@@ -124,7 +134,7 @@ alterparam base=0
 alterparam step=$stepv
 alterparam idle=$idlev
 reset
-tran 0.5n 5u
+tran 0.5n 5u 0 2n
 let vtm = vdda - v(vtm)
 let vtc = vdda - v(vtc)
 let mmsd = v(xmem.vs) - v(xmem.x)
@@ -178,7 +188,7 @@ destroy all
 alterparam base=$basev
 alterparam droop=0.025
 reset
-tran 0.5n 520n
+tran 0.5n 520n 0 2n
 let vtm = vdda - v(vtm)
 let vtc = vdda - v(vtc)
 let mmmargin = v(xmem.vs) - v(xmem.x) - (v(xmem.vs) - v(xmem.g) - vtm)

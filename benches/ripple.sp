@@ -80,7 +80,18 @@ xcw_vcp vcp 0 cparasitic c=10f
 xcw_lo diglo 0 cparasitic c=5f
 xcw_hi dighi 0 cparasitic c=5f
 
-.tran 0.5n 760n
+.tran 0.5n 760n 0 1n
+
+* time-step marks
+* Steps of up to 1 ns need a restart before each opening and 6 to 12 ns after each switch command,
+* where the phase generator's delayed edge follows no source corner. Without the first two the held
+* currents moved by up to 23 nA, and without the third one run at ff_hot stopped on a time step too small.
+vmk1 mk1 0 pulse(0 1 241n 2n 2n 2n 250n)
+rmk1 mk1 0 1meg
+vmk2 mk2 0 pulse(0 1 249n 1n 1n 1n 250n)
+rmk2 mk2 0 1meg
+vmk3 mk3 0 pulse(0 1 6n 2n 2n 2n 125n)
+rmk3 mk3 0 1meg
 .save i(vhina) i(vhinb) v(vref)
 
 * Memory a opens about 1.5 ns after 250 ns and b after 500 ns, and each held current is read at the

@@ -20,6 +20,8 @@ The notes on the controller's flow come from runs of OpenROAD-flow-scripts throu
 The note on the convergence and run time of the adc16 bench comes from runs of that bench through signoff
 sim on 2026-12-24 and 25, in part in a scratch copy with current probes at the memories, as the note
 describes.
+The note on the largest step of the ripple and hold benches comes from runs of those benches through
+signoff sim on 2026-12-24 and 25 in scratch clones with the decks changed, as the note describes.
 
 .. toctree::
    :glob:
