@@ -227,23 +227,28 @@ one clock period. That follows from the RTL and has not been simulated.
 Model
 -----
 
-The real-number model (model/lansi_model.sv) describes the stage in the signal current x, the memory
-current less J, and runs with the unchanged controller in Icarus. In cycle 0 memory A samples IIN, and in
-every later cycle the sampling memory takes the residue of the held current h:
+The real-number model (model/lansi_model.sv) describes the input path and the stage in the signal
+current x, the memory current less the standing current J of the pin's sink, and runs with the unchanged
+controller in Icarus. In cycle 0 memory A takes the pin current i, and in every later cycle the sampling
+memory takes the residue r of the held current h:
 
 .. code-block:: text
 
-   r = doubler_gain * h + doubler_offset - sub(d),   sub(0) = 0, sub(1) = sub1, sub(2) = sub2
+   x = input_c0 + input_c1 i + input_c2 i^2 + input_c3 i^3
+   r = doubler_gain h + doubler_c2 h^2 + doubler_c3 h^3 + doubler_offset - sub(d)
+       + residue_c2 r^2 + residue_c3 r^3,   sub(0) = 0, sub(1) = sub1, sub(2) = sub2
    d = [h > thr_lo] + [h > thr_hi]
-   held = s + hold_c0 + hold_c1 s + hold_c2 s^2 + hold_c3 s^3 + N(0, noise)
+   held = s + hold_m_c0 + hold_m_c1 s + hold_m_c2 s^2 + hold_m_c3 s^3 + N(0, noise)
 
-where s is the current that a memory sampled. The model bench fits these eleven parameters at each corner
-and mismatch sample from ngspice runs of the stage (si_memory extracted, the other blocks schematic):
-dc sweeps of the doubler with the digit forced to 0, 1 and 2, the comparators' crossing points, the hold
-error of memory B in the whole stage at six residues, and .noise of the sampling and the holding memory.
-It then sweeps a ramp of 4864 conversions for the code density (32 hits a code, noise left out) and a
-full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's own reference manual,
-"Real-number model", gives the fit in full.
+where s is the current that memory m (A or B) sampled. The model bench fits these 23 parameters and J at
+each corner and mismatch sample from ngspice runs of the input path and the stage (si_memory extracted,
+the other blocks schematic): dc sweeps of the doubler with the digit forced to 0, 1 and 2, the
+comparators' crossing points, one transient in which the memories alternate as in a conversion with
+memory A taking five pin currents from 0.2 to 7.8 uA through si_input and the 2 pF, 100 Mohm photodiode,
+and .noise of the sampling and the holding memory. The worst misfit of the stage fit is printed as
+stage_misfit_lsb. The bench then sweeps a ramp of 4864 conversions for the code density (32 hits a code,
+noise left out) and a full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's
+own reference manual, "Real-number model", gives the fit in full.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
 an estimate from .noise at 8 uA, integrated from 100 kHz to 10 GHz: the noise that the sampling memory
@@ -432,9 +437,10 @@ library and 16.9 uW at the fast one at 4 MHz (OpenSTA's default switching activi
 draws at most about 186 uW at tt.
 
 The code's gain follows IREF. A straight line fitted to the sixteen codes of adc16 has a gain 0.23 % high with an offset of +0.54 LSB at
-tt, 0.35 % high and +0.15 LSB at ss_cold and 0.12 % high and +0.36 LSB at ff_hot, all untrimmed. The model converts the sixteen
-currents of adc16 one code below the transistors at most currents and two codes below at 7.8 uA
-(make model at tt, against the adc16 codes of the same circuit in tests/cases/).
+tt, 0.35 % high and +0.15 LSB at ss_cold and 0.12 % high and +0.36 LSB at ff_hot, all untrimmed. The model fitted at tt converts the sixteen
+currents of adc16 to the transistors' code at eight of them and one code below at the other eight, a worst
+difference of 1 code (make model on commit ce3a14a on 2026-12-24, against the adc16 run at tt that it
+started beside the model bench).
 
 Not met
 ~~~~~~~

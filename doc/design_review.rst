@@ -187,3 +187,99 @@ VDDA, and the revision was reviewed in the same way. Its findings RV-1 to RV-5 a
      - The hold bench drives the memory over J + 0 to J + 8 uA at every corner and repeats 14 uA with
        VDDA 25 mV low, printing both saturation margins there.
      - hold: mm_margin_low_v and mc_margin_low_v at every corner.
+
+Review of the landed macro
+--------------------------
+
+The macro as landed (si_memory drawn and extracted, the model, the logic and the flow built) was
+reviewed in the same way, from its netlists, benches, model bench, documents and one CI run. Its
+findings RV-6 to RV-17 are listed here. Those that concern the test mirror, the supply ripple and the
+start of the hold bench are not covered yet, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 40 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-6
+     - serious
+     - ITEST is the difference of two copies of 7 to 13 uA, so at 1 uA their mismatch gives up to
+       20.9 % against 2 %.
+     - Not in the circuit yet. ITEST is to become a 1:1 copy of the held memory current, with the
+       shift source off while frozen.
+     - Not covered. test_pin_mismatch is pending at 0.39 to 20.9 %.
+   * - RV-7
+     - serious
+     - The testpin bench feeds the test mirror from ideal sources and subtracts a nominal 4 uA, so J's
+       own mismatch never reaches the figure.
+     - Not built yet.
+     - Not covered. testpin still runs with ideal bias sources.
+   * - RV-8
+     - serious
+     - The ripple bench's offsets put no edge 1 to 9 ns before an opening, where VR, the follower and
+       the bootstraps still move.
+     - Not built yet (a fine sweep outside CI, and its worst positions in CI).
+     - Not covered. ripple runs its eight offsets.
+   * - RV-9
+     - serious
+     - The hold figure at ss_cold depends on where the bench starts the bias filters (27.7 to 35.1 nA
+       against 30 nA).
+     - Not built yet.
+     - Not covered. hold presets only the follower gate.
+   * - RV-10
+     - serious
+     - The model has no input path, and the stage check forces memory A to the transistors' current,
+       so model_agreement cannot see the model read one to two codes below the transistors.
+     - The model bench simulates si_input with the 2 pF, 100 Mohm photodiode in one transient in which
+       the memories alternate as in a conversion. Memory A takes pin currents of 0.2, 2.6, 4.0, 7.8 and
+       5.4 uA, and a cubic fits the input path's transfer, its offset against the ideal J included. The
+       model converts through it, and the stage check starts from the pin.
+     - model_agreement at tt, from the pin at 0.2, 4.0 and 7.8 uA. make model converts the sixteen
+       adc16 currents with the model fitted at tt and compares them with a fresh adc16 run at tt. The
+       worst difference was 1 code, one code low at eight currents (make model on commit ce3a14a,
+       document "Real-number model", section "Results").
+   * - RV-11
+     - serious
+     - One straight line for the stage leaves a misfit of 41 to 52 nA under mismatch, and nothing
+       bounds it.
+     - The stage fit has a cubic of the held current and a curvature per digit, and the fit's worst
+       misfit is printed as model.stage_misfit_lsb in every run.
+     - stage_misfit, a row of the project's own at 0.1 LSB, over the dnl row's runs at every corner
+       and sample. The three stage check points run in every model run.
+   * - RV-12
+     - serious
+     - CI takes 253 CPU-minutes, more than a two-core machine finishes in 120 minutes.
+     - A budget of 150 CPU-minutes, allotted bench by bench.
+     - .ci/run under /usr/bin/time on a clean clone, recorded bench by bench in document "CI time".
+       @CIFIGURE@
+   * - RV-13
+     - serious
+     - A test mirror that copies the doubler's input also copies the comparators' 2 uA shift.
+     - Not in the circuit yet (the shift source off while frozen).
+     - Not covered.
+   * - RV-14
+     - serious
+     - A zero-input reading gives J only at TSTAGE 0, and the bench reads memory A in cycle 0 only.
+     - Not built yet (the tester's reference at TSTAGE 0, and the bench at TSTAGE 0, 1 and 2).
+     - Not covered.
+   * - RV-15
+     - serious
+     - A sink of J on memory A's own terminal stays on in every cycle and cuts memory B off for
+       inputs under 3 uA.
+     - Not in the circuit. Memory A reaches the pin through the static transmission gate (RV-1).
+     - Not covered.
+   * - RV-16
+     - serious
+     - None of the three supply-ripple attempts touched the stage terms, which gave 376 of 396 nA at
+       tt.
+     - Not built yet (a fourth attempt on the doubler's cascode loops and HIN).
+     - Not covered. supply_ripple is pending.
+   * - RV-17
+     - minor
+     - With 0.5 uA of keep-alive the pin's time constant at zero input is 110 to 160 ns.
+     - Not in the circuit, which has no keep-alive current.
+     - Not covered.

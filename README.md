@@ -119,7 +119,7 @@ tests, prints the open items of signoff/pending and runs `signoff run` on each c
 | `make lvs` | `signoff run signoff/si_memory.toml` (DRC, LVS, extraction, hold on the extracted cell), then hold, cft, ripple and fvf at tt on the extracted cell |
 | `make crossings` | the shortest bench of each block at the range crossings of doc/crossings.rst, outside CI (about 20 runs) |
 | `make logic` | the logic testbench and the reset test around the model with ideal parameters, then the OpenROAD flow of the controller in build/flow; fails on any failure, unknown output, negative slack or routing violation |
-| `make model` | the model bench at tt, the model's transfer and linearity in doc/img/, and the worst difference between the model's codes and the adc16 codes of tests/cases/adc16_tt.dat |
+| `make model` | the model bench at tt and, beside it, a fresh adc16 run at tt; the model's transfer and linearity in doc/img/, and the worst difference between the model's codes and the transistors' codes at the sixteen adc16 currents |
 
 ## Tools
 
@@ -140,7 +140,7 @@ failed is on the list in signoff/pending.
 | flow/ | the OpenROAD-flow-scripts set-up of the controller and flow/run.sh, which runs it and prints its figures |
 | model/ | the real-number model of the analog part, its testbenches and the model bench's deck |
 | lansi/ | Python measurement code used by the benches' post scripts and the model bench, and the `make typ` front end |
-| tests/ | pytest tests, the logic testbench and reset test (tests/rtl/), the adc16 codes and ideal model parameters (tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | pytest tests, the logic testbench and reset test (tests/rtl/), the ideal model parameters (tests/cases/) and the planted faults (tests/faults/) |
 | layout/ | layout/si_memory.py, which draws si_memory with the kit's PCells |
 | signoff/ | the sign-off configurations of the macro and of si_memory, their locked limits and the pending list |
 | doc/ | the datasheet, the design review, the range crossings (doc/crossings.rst), the model (doc/model.rst), one note a design failure (doc/failures/) and the figures (doc/img/) |
