@@ -253,27 +253,24 @@ own reference manual, "Real-number model", gives the fit in full.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
 an estimate from .noise at 8 uA, integrated from 100 kHz to 10 GHz: the noise that the sampling memory
 stores on its gate, referred to its current, and the current noise of the holding memory as the doubler
-passes it on, summed in rms. At tt without mismatch it is
-48 nA rms (31 nA from the sampling memory and 37 nA from the holding one), with 47 nA at ss_cold and
-47 nA at ff_hot, from the model bench runs of the Performance table. That is more than twice the 20 nA
-that the design budgeted, so the ENOB estimate stays near 5.2 bits.
+passes it on, summed in rms. At tt without mismatch it is 48 nA rms (31 nA from the sampling memory and
+37 nA from the holding one), with 49 nA at ss_cold and 47 nA at ff_hot, from the model bench runs of the
+Performance table. That is more than twice the 20 nA that the design budgeted, so the ENOB estimate
+stays near 5.3 bits.
 
 Performance
 -----------
 
-Every figure in the table below but those of residue settling comes from the sign-off run that .ci/run
-made in a clean clone of commit afe287a on 2026-12-24 (signoff run signoff/lansi.toml, fixed seeds). The
-model bench's stage transient ran with its first largest step, 1 ns, in every run. The run of .ci/run on
-commit 06aca2d, whose whole-circuit benches start the doubler's output-side regulator at its working
-levels, printed the same figure, to the digits shown here, in every row at every corner and sample
-(build/signoff/lansi/spec/values.csv of that run, and the post and run logs of its cft samples and its
-adc16 power at ss_cold and ff_hot). The transistor benches simulate si_memory extracted from its layout
-and the other blocks as schematics (marked extracted). The doubler bench contains si_memory, which takes
-the residue, so it is marked extracted too, and only testpin contains no si_memory (schematic). The model
-rows come from the model fitted to those transistor runs at the same corner and sample (model). The
-residue settling row was added after that run. Its figures come from signoff sim signoff/lansi.toml
-settle --corner CORNER --samples 0 on commit 6f0ecb5 on 2026-12-24, and its limit is the design's
-settling budget of 0.1 LSB, judged at ff_hot alone. A range is the least and the greatest of the eight
+Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
+9f68bb2 on 2026-12-25 (signoff run signoff/lansi.toml, fixed seeds), except the residue settling
+figures at tt and ss_cold, which come from signoff sim signoff/lansi.toml settle --corner CORNER
+--samples 0 on commit 6f0ecb5 on 2026-12-24 (CI judges that row at ff_hot alone). The transistor benches
+simulate si_memory extracted from its layout and the other blocks as schematics (marked extracted). The
+doubler bench contains si_memory, which takes the residue, so it is marked extracted too, and only
+testpin contains no si_memory (schematic). The model rows come from the model fitted to those transistor
+runs at the same corner and sample (model). The limit of residue settling is the design's settling budget
+of 0.1 LSB, and that of the stage misfit is the model's own bound, both rows of the project's own. A
+range is the least and the greatest of the eight
 fixed-seed mismatch samples. The other limits are the specification's.
 
 .. list-table::
@@ -311,10 +308,16 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - 250 at tt
      - adc16, extracted
    * - DNL, eight mismatch samples (LSB)
-     - 0.05 to 0.33
-     - 0.10 to 0.33
-     - 0.05 to 0.55
+     - 0.07 to 0.37
+     - 0.07 to 0.63
+     - 0.09 to 0.39
      - 0.75
+     - model
+   * - DNL without mismatch (LSB)
+     - 0.29
+     -
+     -
+     - 0.75 at tt, the project's own row
      - model
    * - missing codes, eight mismatch samples
      - 0
@@ -324,20 +327,26 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - model
    * - ENOB, full-scale sine with the noise estimate (stretch)
      - 5.29
-     - 5.29
-     - 5.29
+     - 5.28
+     - 5.34
      - at least 6.5, not met
      - model
-   * - model stage residue against the transistor stage, 2, 8 and 14 uA (LSB)
-     - 0.19
+   * - model stage residue against the transistor stage, from the pin at 0.2, 4.0 and 7.8 uA (LSB)
+     - 0.04
      -
      -
      - 0.25 at tt
      - model and extracted
+   * - worst misfit of the model's stage fit, memory range 2 to 14 uA, eight mismatch samples (LSB)
+     - 0.007 to 0.016
+     - 0.002 to 0.018
+     - 0.047 to 0.074
+     - 0.1, the project's own row
+     - model
    * - hold error over 0 to 8 uA, offset removed (nA)
      - 16.8
-     - 27.7
-     - 15.8
+     - 27.8
+     - 14.6
      - 30
      - hold, extracted
    * - feedthrough reduction at 4 uA (%)
@@ -353,15 +362,15 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - at least 80 at tt, not met
      - cft, extracted
    * - held residue moved by a 50 mV supply square wave (nA)
-     - 6605
-     - 7253
-     - 6021
+     - 6604
+     - 7251
+     - 6019
      - 31, not met
      - ripple, extracted
    * - the same at 100 mV (stretch, nA)
      - 8100
      - 8250
-     - 7251
+     - 7250
      - 31, not met
      - ripple, extracted
    * - residue sampled 115 ns after the join, stepped 14 to 2 uA and 2 to 14 uA of memory current,
@@ -654,15 +663,12 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - the OpenROAD flow of the controller, reporting the worst slack of the slow and fast corners and
        the routing violations
 
-The first working adc16 runs took 18 to 21 minutes a corner, one ngspice thread each, on this project's
-8-core build machine (signoff sim of adc16, schematic: 18 min 22 s for tt and ff_hot together, 19 min 44 s
-for ss_cold, and 21 min 16 s for the three corners together in the last run before sign-off).
-
-The settle bench took 97 to 118 s a corner on one thread in the runs of the Performance table, so CI
-runs it at ff_hot alone.
+In the sign-off run of the Performance table each run was one ngspice thread. adc16 took 921 s at tt,
+934 s at ss_cold and 1466 s at ff_hot, where it keeps ngspice's trtol of 1 (note "Convergence and run
+time of the adc16 bench"), and the settle bench 95 s at ff_hot, the one corner at which CI runs it.
 
 CI time
 ~~~~~~~
 
-The last recorded run of .ci/run, on commit 57a4b6a in a clean clone with an empty HOME on this
-project's 8-core build machine, took 3481 s of wall time and 14726 s of user and 82 s of system CPU time.
+The last run of .ci/run, on commit 9f68bb2 in a clean clone with an empty HOME on this project's 8-core
+build machine, took 2092 s of wall time and 176.1 CPU-minutes (document "CI time").

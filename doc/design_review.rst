@@ -90,7 +90,7 @@ A second review of the plan later added the cases listed after the table.
      - The noise estimate counted one gate, about 25 nA input-referred and ENOB near 6.25.
      - Io = 8 uA, both gates budgeted, sampling bandwidth limited to what settling needs.
      - The model bench's .noise estimate, 48 nA rms at tt, is more than twice the budget, and the enob
-       stretch row is missed (about 5.2).
+       stretch row is missed (about 5.3).
    * - DR-11
      - serious
      - adc16 takes 5 to 30 minutes a corner, and a fault on a long row would rerun it at every corner.
@@ -254,8 +254,10 @@ start of the hold bench are not covered yet, and the table says so.
      - serious
      - CI takes 253 CPU-minutes, more than a two-core machine finishes in 120 minutes.
      - A budget of 150 CPU-minutes, allotted bench by bench.
-     - .ci/run under /usr/bin/time on a clean clone, recorded bench by bench in document "CI time".
-       @CIFIGURE@
+     - .ci/run under /usr/bin/time on a clean clone, recorded bench by bench in document "CI time". It
+       is not met: 176.1 CPU-minutes and 2092 s of wall time on commit 9f68bb2, against 253 before, with
+       adc16, the model bench and ripple over their allotments (note "CI above its CPU budget"), and the
+       item is on the pending list.
    * - RV-13
      - serious
      - A test mirror that copies the doubler's input also copies the comparators' 2 uA shift.

@@ -26,18 +26,17 @@ voltage.
 
 ## Results
 
-The figures below come from the sign-off run that .ci/run made in a clean clone of commit afe287a on
-2026-12-24 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
-for the drawn memory. The runs of .ci/run on commits 06aca2d and 57a4b6a printed the same figures in
-every row; the last took 3481 s of wall time (doc/datasheet.rst, section "CI time"). The residue_settling
-row came later, and its figures come from `signoff sim signoff/lansi.toml settle --corner CORNER
---samples 0` on commit 6f0ecb5 on 2026-12-24. Every bench that contains si_memory simulates its netlist
-extracted from the layout (extracted), and the other blocks as schematics. The doubler bench contains
-si_memory, which takes the residue, so its figure is marked extracted too. Only testpin contains no
-si_memory (schematic), and the model rows use the model fitted to transistor runs at the same corner and
-sample. A range is the least and the greatest of eight fixed-seed mismatch samples. Rows marked pending
-are listed in signoff/pending with their reason, and the datasheet (doc/datasheet.rst) gives the same
-table with the reasons for what is not met.
+The figures below come from the sign-off run that .ci/run made in a clean clone of commit 9f68bb2 on
+2026-12-25 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
+for the drawn memory. That run took 2092 s of wall time and 176 CPU-minutes, over the CI budget of 150
+(doc/ci_time.rst). residue_settling is judged at ff_hot in CI, and its tt and ss_cold figures come from
+`signoff sim signoff/lansi.toml settle --corner CORNER --samples 0` on commit 6f0ecb5 on 2026-12-24.
+Every bench that contains si_memory simulates its netlist extracted from the layout (extracted), and the
+other blocks as schematics. The doubler bench contains si_memory, which takes the residue, so its figure
+is marked extracted too. Only testpin contains no si_memory (schematic), and the model rows use the
+model fitted to transistor runs at the same corner and sample. A range is the least and the greatest of
+eight fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason,
+and the datasheet (doc/datasheet.rst) gives the same table with the reasons for what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,16 +44,18 @@ table with the reasons for what is not met.
 | inl: sixteen currents against the best-fit line | 1.5 LSB | 0.75 | 0.56 | 0.57 | extracted | met |
 | monotonic: code reversals | 0 | 0 | 0 | 0 | extracted | met |
 | power: both supplies at 500 kS/s, controller logic excluded | 250 uW at tt | 169 | 151 | 190 | extracted | met |
-| dnl: eight mismatch samples | 0.75 LSB | 0.05 to 0.33 | 0.10 to 0.33 | 0.05 to 0.55 | model | met |
+| dnl: eight mismatch samples | 0.75 LSB | 0.07 to 0.37 | 0.07 to 0.63 | 0.09 to 0.39 | model | met |
+| dnl_typ (the project's own): the same without mismatch | 0.75 LSB at tt | 0.29 | | | model | met |
 | missing_codes: eight mismatch samples | 0 | 0 | 0 | 0 | model | met |
-| enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.29 | 5.29 | 5.29 | model | missed, gates nothing |
-| model_agreement: stage residue, model against transistors | 0.25 LSB at tt | 0.19 | | | model, extracted | met |
-| hold_error: signal-dependent hold error, 0 to 8 uA | 30 nA | 16.8 | 27.7 | 15.8 | extracted | met |
+| enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.29 | 5.28 | 5.34 | model | missed, gates nothing |
+| model_agreement: stage residue from the pin, model against transistors | 0.25 LSB at tt | 0.04 | | | model, extracted | met |
+| stage_misfit (the project's own): worst misfit of the stage fit, eight mismatch samples | 0.1 LSB | 0.007 to 0.016 | 0.002 to 0.018 | 0.047 to 0.074 | model | met |
+| hold_error: signal-dependent hold error, 0 to 8 uA | 30 nA | 16.8 | 27.8 | 14.6 | extracted | met |
 | cft_reduction: feedthrough at 4 uA against the reference switch held | at least 80 % | 89.1 | 86.4 | 90.4 | extracted | met |
 | cft_reduction_mismatch: the same, eight samples | at least 80 % at tt | 45.3 to 91.9 in seven samples, no operating point in sample 5 | | | extracted | missed, pending |
 | residue_settling (the project's own): residue 115 ns after the join against its settled value, stepped 14 to 2 and 2 to 14 uA | 6.25 nA at ff_hot | 14.0 | 17.0 | 17.0 | extracted | missed, pending |
-| supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6605 | 7253 | 6021 | extracted | missed, pending |
-| supply_ripple_100mv (stretch) | 31 nA | 8100 | 8250 | 7251 | extracted | missed, gates nothing |
+| supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6604 | 7251 | 6019 | extracted | missed, pending |
+| supply_ripple_100mv (stretch) | 31 nA | 8100 | 8250 | 7250 | extracted | missed, gates nothing |
 | follower_pm: follower loop phase margin | at least 60 deg | 71.7 | 66.4 | 83.3 | extracted | met |
 | doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.2 | 72.0 | 67.0 | extracted | met |
 | test_pin: test-pin current against the held current | 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
