@@ -29,8 +29,8 @@ Cause of what remains: three benches take 140 of the 176 minutes, and each is ov
 - ripple runs eighteen transients of 760 ns a run, six runs (35.4 minutes against 20).
 
 Per run, the benches took about a quarter longer in CI, with seven or eight simulations at a time, than
-with few others on the machine: the ripple deck at tt and 50 mV took 300 s with three other simulations running and
-346 s in CI, and adc16 at tt took 728 s with three runs at a time and 921 s in CI.
+with few others on the machine: the ripple deck at tt and 50 mV took 300 s with three other simulations
+running and 346 s in CI, and adc16 at tt took 728 s with three runs at a time and 921 s in CI.
 
 Tried and not kept: the KLU solver in the cft and ripple benches (3 % faster on cft at tt, with the
 reference case's error moved from 91.2 to 92.1 nA), and device bypass in cft (4 % faster, the same
