@@ -366,3 +366,9 @@ time, on 2026-12-25. Every row holds at every corner as before, with the same co
 The run takes 57 to 64 % of its earlier time at trtol 7. The deck that keeps trtol 1 above 27 C (the one
 committed with this note's section "Kept") was run at ff_hot in the same way on 2026-12-25. It gave the sixteen codes of the run at reltol 2e-5, code_error_lsb 0.947, inl_lsb 0.566,
 no reversal and 189.73 uW, in 1246 s of CPU time with about fifteen other simulations on the machine.
+
+A copy of that deck that converts the sixteen currents in reverse order, run at ff_hot in the same way,
+gave the codes of the run at reltol 2e-5 at trtol 7, and the code of 0.707 uA one lower (11) at trtol 1,
+with inl_lsb 0.557 and 188.96 uW. That code lies on its transition and follows small differences of the
+solver either way. The held currents were not probed in that order, so whether the larger differences
+of the first conversions come from the start of the run or from the low currents is not known.
