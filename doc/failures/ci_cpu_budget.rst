@@ -38,10 +38,7 @@ figures). ripple with steps of up to 2 ns saves 7 % more than 1 ns, but moves th
 ff_hot by up to 10.2 nA from a run at 0.25 ns.
 
 Not mended. The fine ripple sweep that the plan brings with the common-gate pin path runs outside CI,
-and CI then runs only the worst positions that it finds, within the 20 minutes allotted. Whether adc16
-could run at trtol 7 at ff_hot after a start of the bias filters from a settled first run is open. The residues that
-moved lie in the first four conversions, which are also the lowest currents. A copy of the deck that
-converts the sixteen currents in reverse order was run at ff_hot (signoff sim in scratch clones,
-2026-12-25). At trtol 7 it gave the sixteen codes of the run at reltol 2e-5, and at trtol 1 the code at
-0.707 uA was one lower (11), so that code, which lies within 0.004 LSB of its transition, follows small
-differences of the solver either way. The held currents were not probed in that order.
+and CI then runs only the worst positions that it finds, within the 20 minutes allotted. adc16 at ff_hot
+cannot take trtol 7 after a settled start of the bias filters either: run with the currents in reverse
+order, the residues moved most at the lowest currents again, now at the end of the run (note
+"Convergence and run time of the adc16 bench").
