@@ -368,7 +368,8 @@ committed with this note's section "Kept") was run at ff_hot in the same way on 
 no reversal and 189.73 uW, in 1246 s of CPU time with about fifteen other simulations on the machine.
 
 A copy of that deck that converts the sixteen currents in reverse order, run at ff_hot in the same way,
-gave the codes of the run at reltol 2e-5 at trtol 7, and the code of 0.707 uA one lower (11) at trtol 1,
+gave the codes of the run at reltol 2e-5 in the usual order at trtol 7, and the code of 0.707 uA one
+lower (11) at trtol 1,
 with inl_lsb 0.557 and 188.96 uW. That code lies on its transition and follows small differences of the
 solver either way. The probed copy of 9b58078 was then run in reverse order at ff_hot, at reltol 2e-5
 and at trtol 7 with the marks and a largest step of 5 ns. The run at reltol 2e-5 gave 11 at 0.707 uA, and
@@ -376,4 +377,4 @@ the run at trtol 7 gave 12. Memory B's cycle-1 residue differed most at the thre
 the last three conversions (+10.5, +11.5 and -19.3 nA at 1.21, 0.71 and 0.2 uA, against 2.1 to 8.9 nA at
 the others, the largest of them 8.9 nA in the first conversion at 7.8 uA), and the worst input-referred
 difference was 10.5 nA (0.17 LSB). The largest solver error at ff_hot therefore follows the low input
-currents, not the start of the run. The comparison was made with the script of the section "Runs".
+currents, not the start of the run. The held currents were compared in the same way as above.
