@@ -262,7 +262,8 @@ Performance
 -----------
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
-9f68bb2 on 2026-12-25 (signoff run signoff/lansi.toml, fixed seeds), except the residue settling
+5e3d22a on 2026-12-25 (signoff run signoff/lansi.toml, fixed seeds), and the run of .ci/run on commit
+9f68bb2 printed the same figures. The exceptions are the residue settling
 figures at tt and ss_cold, which come from signoff sim signoff/lansi.toml settle --corner CORNER
 --samples 0 on commit 6f0ecb5 on 2026-12-24 (CI judges that row at ff_hot alone). The transistor benches
 simulate si_memory extracted from its layout and the other blocks as schematics (marked extracted). The
@@ -663,12 +664,12 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - the OpenROAD flow of the controller, reporting the worst slack of the slow and fast corners and
        the routing violations
 
-In the sign-off run of the Performance table each run was one ngspice thread. adc16 took 921 s at tt,
-934 s at ss_cold and 1466 s at ff_hot, where it keeps ngspice's trtol of 1 (note "Convergence and run
-time of the adc16 bench"), and the settle bench 95 s at ff_hot, the one corner at which CI runs it.
+In the sign-off run of the Performance table each run was one ngspice thread. adc16 took 661 s at tt,
+672 s at ss_cold and 1064 s at ff_hot, where it keeps ngspice's trtol of 1 (note "Convergence and run
+time of the adc16 bench"), and the settle bench 73 s at ff_hot, the one corner at which CI runs it.
 
 CI time
 ~~~~~~~
 
-The last run of .ci/run, on commit 9f68bb2 in a clean clone with an empty HOME on this project's 8-core
-build machine, took 2092 s of wall time and 176.1 CPU-minutes (document "CI time").
+The last run of .ci/run, on commit 5e3d22a in a clean clone with an empty HOME on this project's 8-core
+build machine, took 1638 s of wall time and 133.8 CPU-minutes (document "CI time").

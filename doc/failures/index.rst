@@ -22,7 +22,7 @@ sim on 2026-12-24 and 25, in part in a scratch copy with current probes at the m
 describes.
 The note on the largest step of the ripple and hold benches comes from runs of those benches through
 signoff sim on 2026-12-24 and 25 in scratch clones with the decks changed, as the note describes.
-The note on the CI budget comes from the run of .ci/run that it names and from hand runs with ngspice of
+The note on the CI budget comes from the runs of .ci/run that it names and from hand runs with ngspice of
 copies of decks from run folders of signoff sim, on 2026-12-25.
 
 .. toctree::
