@@ -91,5 +91,6 @@ Kept
 ripple runs with steps of up to 1 ns and the marks, which are closer to the reference than the default
 step at every corner and save about 12 % of its time. Steps of up to 2 ns would save 19 %, but at ff_hot
 they move the held currents by up to 10.2 nA, a third of the row's limit. hold runs with steps of up to
-2 ns and the marks, which save about 21 % and move the hold error by no more than the default step does.
+2 ns and the marks, which save about 21 %. Its hold error lies 0.5 to 1.2 nA from the reference, against
+0.3 to 1.5 nA with the default step, a few per cent of the 30 nA limit.
 The marks must follow the switch timing if the phase generator or the benches' control waves change.
