@@ -91,10 +91,6 @@ xvtc vtc vtc vdda vdda sg13_lv_pmos w=16u l=0.4u ng=4 as=2.4p ad=2.4p ps=18.4u p
 
 .save v(vref) i(vres) i(vhin) v(d) v(hin) v(res) v(xmem.vs) v(xmem.g) v(xmem.x) v(xmem.gr) v(xmem.ga) v(xmem.gb) v(vtm) v(vtc) v(vcp) v(vdda)
 
-* Two short runs set the sink's offset and gain so that the memory takes exactly j at the first step
-* and j + 8 ua at the last, whatever the doubler sends into the residue node at the corner. The main
-* run steps j + 0 to j + 8 ua, and the last run samples 14 ua with the supply 25 mV low, the bottom of
-* the ripple, for the saturation margins alone.
 * time-step marks
 * Steps of up to 2 ns need a restart before each opening and 6 to 12 ns after each switch command,
 * where the phase generator's delayed edge follows no source corner.
@@ -105,6 +101,10 @@ rmk2 mk2 0 1meg
 vmk3 mk3 0 pulse(0 1 6n 2n 2n 2n 125n)
 rmk3 mk3 0 1meg
 
+* Two short runs set the sink's offset and gain so that the memory takes exactly j at the first step
+* and j + 8 ua at the last, whatever the doubler sends into the residue node at the corner. The main
+* run steps j + 0 to j + 8 ua, and the last run samples 14 ua with the supply 25 mV low, the bottom of
+* the ripple, for the saturation margins alone.
 .control
 * Vref's filter needs microseconds, so the follower gate starts at the reference that a first
 * operating point finds with the switches open.

@@ -29,8 +29,9 @@ voltage.
 The figures below come from the sign-off run that .ci/run made in a clean clone of commit 5e3d22a on
 2026-12-25 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
 for the drawn memory. That run took 1638 s of wall time and 134 CPU-minutes, and the run on commit
-9f68bb2, with the same benches, printed the same figures in 2092 s and 176 CPU-minutes (doc/ci_time.rst). residue_settling is judged at ff_hot in CI, and its tt and ss_cold figures come from
-`signoff sim signoff/lansi.toml settle --corner CORNER --samples 0` on commit 6f0ecb5 on 2026-12-24.
+9f68bb2, with the same benches, printed the same figures in 2092 s and 176 CPU-minutes (doc/ci_time.rst).
+residue_settling is judged at ff_hot in CI, and its tt and ss_cold figures come from `signoff sim
+signoff/lansi.toml settle --corner CORNER --samples 0` on commit 6f0ecb5 on 2026-12-24.
 Every bench that contains si_memory simulates its netlist extracted from the layout (extracted), and the
 other blocks as schematics. The doubler bench contains si_memory, which takes the residue, so its figure
 is marked extracted too. Only testpin contains no si_memory (schematic), and the model rows use the
