@@ -8,9 +8,9 @@ run is one ngspice process on one thread, and signoff runs them side by side on 
 Runs of 2026-12-25
 ------------------
 
-.ci/run ran twice, each time in a clean clone with an empty HOME on this project's 8-core build machine,
-under /usr/bin/time: on commit 9f68bb2 and on commit 5e3d22a. The commits between them change only
-documents, plots and the pending list. Both ended with lansi SIGNOFF OPEN, every failure on signoff/pending, and
+.ci/run ran three times, each time in a clean clone with an empty HOME on this project's 8-core build
+machine, under /usr/bin/time: on commits 9f68bb2, 5e3d22a and e073db2. The commits between them change
+only documents, plots, the pending list and a comment in the hold bench. All three ended with lansi SIGNOFF OPEN, every failure on signoff/pending, and
 si_memory SIGNOFF PASS, with the same figure in every row.
 
 .. list-table::
@@ -21,6 +21,11 @@ si_memory SIGNOFF PASS, with the same figure in every row.
      - User CPU
      - System CPU
      - CPU-minutes
+   * - e073db2
+     - 1477 s
+     - 7290 s
+     - 37 s
+     - 122.1
    * - 5e3d22a
      - 1638 s
      - 7981 s
@@ -34,11 +39,11 @@ si_memory SIGNOFF PASS, with the same figure in every row.
 
 The same runs took up to 76 % longer in the first than in the second (adc16 38 %, the model bench 22 to
 76 %, ripple 15 to 23 %), and only si_memory's hold runs were faster there.
-The CPU time of CI therefore varies by about a third with the state of the build machine. The second
-run meets the budget of 150 CPU-minutes with 16 minutes to spare, and the first missed it by 26 (note
-"CI above its CPU budget in one run").
+The CPU time of CI therefore varies by about a third with the state of the build machine. The second and
+third runs meet the budget of 150 CPU-minutes with 16 and 28 minutes to spare, and the first missed it
+by 26 (note "CI above its CPU budget in one run").
 
-The table gives each bench's runs from the run folders (build/signoff/NAME/) of both runs, as the time
+The table gives each bench's runs from the run folders (build/signoff/NAME/) of the first two runs, as the time
 from a run's command file to the last write of its log. Each run is one thread, so that time is close to
 its CPU time. The runs add up to 132.9 and 175.7 minutes, and the remainder of well under a minute is
 the set-up, the tests, DRC, LVS and extraction. The plan's allotment is the guide from the architecture's

@@ -671,5 +671,5 @@ time of the adc16 bench"), and the settle bench 73 s at ff_hot, the one corner a
 CI time
 ~~~~~~~
 
-The last run of .ci/run, on commit 5e3d22a in a clean clone with an empty HOME on this project's 8-core
-build machine, took 1638 s of wall time and 133.8 CPU-minutes (document "CI time").
+The last run of .ci/run, on commit e073db2 in a clean clone with an empty HOME on this project's 8-core
+build machine, took 1477 s of wall time and 122.1 CPU-minutes (document "CI time").

@@ -4,7 +4,8 @@ CI above its CPU budget in one run
 The architecture gives CI 150 CPU-minutes, so that it finishes within 120 minutes on a machine with two
 cores. After the cuts below, .ci/run on commit 9f68bb2 took 176.1 CPU-minutes and 2092 s of wall time on
 the 8-core build machine, against 253 CPU-minutes on commit 9b58078. A second run on commit 5e3d22a, with
-the same benches, took 133.8 CPU-minutes and 1638 s (document "CI time"). The same runs took up to 76 %
+the same benches, took 133.8 CPU-minutes and 1638 s, and a third on commit e073db2 122.1 CPU-minutes and 1477 s
+(document "CI time"). The same runs took up to 76 %
 longer in the first, so the budget is met with 16 minutes to spare on a quiet machine and missed on a
 loaded one.
 
