@@ -1,6 +1,6 @@
 loop gain of the doubler's regulated cascodes, 2 to 14 ua held, memory joined or replica on
 
-.param iheld=8u conv=0 isink=8u vforce_dc=0.3 rforce=1e15
+.param iheld=8u conv=0 isink=8u vforce_dc=0.3 vforcet_dc=0.3 rforce=1e15 test=0
 
 
 * floating bootstrap plates stop the operating point at ss_cold without a shunt to ground
@@ -55,12 +55,12 @@ vdres res resd 0
 xdbl vdda 0 hin resd clo chi tcn tpc dlo dhi repl replb ibp1 ibn1 doubler
 xcmplo vdda 0 clo lat latb qlo qlob comparator
 xcmphi vdda 0 chi lat latb qhi qhib comparator
-xtm vdda 0 hin tcn tpc itest ten ibp2 testmirror
+xtm vdda 0 hin tpc itest ten ibp2 testmirror
 vdlo dlos 0 0
 rdlo dlos dlo 1k
 vdhi dhis 0 0
 rdhi dhis dhi 1k
-vten tens 0 0
+vten tens 0 {test*vdd}
 rten tens ten 1k
 vtpin tpin 0 0.6
 rtpin tpin itest 1k
@@ -78,6 +78,11 @@ vforce force 0 dc {vforce_dc} ac 1
 rforce force xdbl.dref {rforce}
 vforceo forceo 0 dc {vforce_dc} ac 0
 rforceo forceo xdbl.drefo {rforce}
+
+* The test mirror's copy has a third such regulator, on only in test mode. Its reference gate is
+* forced the same way while the residue node is on its replica, as in a test freeze.
+vforcet forcet 0 dc {vforcet_dc} ac 0
+rforcet forcet xtm.drefg {rforce}
 
 .control
 set suffix = .dat
@@ -125,6 +130,32 @@ foreach cur 2u 8u 14u
     let tim = imag(t)
     wrdata {$name}_output_$cur$suffix tre tim
   end
+  alterparam conv=1
+  alterparam test=1
+  alterparam rforce=1e15
+  reset
+  op
+  let drefdc = v(xdbl.dref)
+  set drefv = $&drefdc
+  let dreftdc = v(xtm.drefg)
+  set dreftv = $&dreftdc
+  alterparam vforce_dc=$drefv
+  alterparam vforcet_dc=$dreftv
+  alterparam rforce=1
+  reset
+  op
+  echo "doubler_test $cur: copy drain $&v(xtm.ac) reference $&v(xtm.drefg) input drain $&v(xdbl.ai) itest $&v(itest)"
+  alter @vforce[acmag] = 0
+  alter @vforceo[acmag] = 0
+  alter @vforcet[acmag] = 1
+  ac dec 20 1k 10g
+  let h = v(xtm.ac) / v(xtm.drefg)
+  let t = h / (1 - h)
+  let tre = real(t)
+  let tim = imag(t)
+  wrdata doubler_test_copy_$cur$suffix tre tim
+  alter @vforcet[acmag] = 0
+  alterparam test=0
 end
 .endc
 

@@ -38,7 +38,7 @@ cin res 0 2p
 xdoubler vdda 0 hin resd clo chi tcn tpc diglo dighi replon replonb ibp1 ibn1 doubler
 xcomplo vdda 0 clo latoff laton diglo diglob comparator
 xcomphi vdda 0 chi latoff laton dighi dighib comparator
-xtest vdda 0 hin tcn tpc itest ten ibp2 testmirror
+xtest vdda 0 hin tpc itest ten ibp2 testmirror
 xrpn replon replonb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrpp replon replonb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 vrpl replonbs 0 0

@@ -63,7 +63,7 @@ rpd iin 0 100meg
 xdoubler vdda 0 hin res clo chi tcn tpc diglo dighi repl replb ibp1 ibn1 doubler
 xcomplo vdda 0 clo lat latb diglo diglob comparator
 xcomphi vdda 0 chi lat latb dighi dighib comparator
-xtest vdda 0 hin tcn tpc itest ten ibp2 testmirror
+xtest vdda 0 hin tpc itest ten ibp2 testmirror
 vten tens 0 0
 rten tens ten 1k
 vtpin tpin 0 0.6

@@ -3,6 +3,7 @@ lansi test mode: ITEST read by a tester after a freeze at stage 1
 .param iin=4u
 .csparam current={iin}
 .csparam half={vddd/2}
+.csparam halfa={vdd/2}
 
 .include benches/harness.sp
 
@@ -29,7 +30,7 @@ vts0 ts0_in 0 0
 
 .control
 save v(test_en) i(vtester) v(xdut.xmema.ta) v(xdut.xmema.ba) v(xdut.xmema.tb) v(xdut.xmema.bb)
-save @n.xdut.xmema.x42.nsg13_lv_pmos[ids]
+save @n.xdut.xmema.x42.nsg13_lv_pmos[ids] @n.xdut.xinput.xjs.nsg13_lv_nmos[ids] v(xdut.smpa)
 tran 2n 105.4u
 
 * memory A's bootstrap plates at the start and while the test conversion samples
@@ -46,10 +47,17 @@ echo "boot_start_v = $&boot_start"
 echo "boot_s1_v = $&boot_s1"
 echo "boot_s2_v = $&boot_s2"
 
+* J, the current of the pin's sink while memory A samples, up to the opening of its switch at the
+* freeze
+meas tran topen when v(xdut.smpa)=$&halfa fall=last
+let ts0 = topen - 6n
+let ts1 = topen - 0.5n
+meas tran sink avg @n.xdut.xinput.xjs.nsg13_lv_nmos[ids] from=$&ts0 to=$&ts1
+
 * readings, each averaged over the clock period that ends at its time after the freeze
 * ITEST is the current that the tester sources into the pin, -i(vtester). X42 is Mm of the
-* extracted si_memory (the post script checks its nets), and the held stage current is its
-* current less the nominal J of 4 uA.
+* extracted si_memory and xjs the lower device of the pin's J sink (the post script checks both),
+* and the held stage current is Mm's current less J.
 echo "# after_freeze_s iin_A itest_A held_A" > testmode.dat
 let offsets = vector(8)
 let offsets[0] = 0.5u
@@ -68,7 +76,7 @@ while n < 8
   meas tran pin avg i(vtester) from=$&tstart to=$&tend
   meas tran memory avg @n.xdut.xmema.x42.nsg13_lv_pmos[ids] from=$&tstart to=$&tend
   let itest = -pin
-  let held = memory - 4u
+  let held = memory - sink
   echo "$&offset $&current $&itest $&held" >> testmode.dat
   let n = n + 1
 end

@@ -48,7 +48,7 @@ xr4 REPL REPLB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 xdbl VDDA VSS HIN RES CLO CHI TCN TPC DLO DHI REPL REPLB IBP1 IBN1 doubler
 xcmplo VDDA VSS CLO LAT LATB DLO DLOB comparator
 xcmphi VDDA VSS CHI LAT LATB DHI DHIB comparator
-xtm VDDA VSS HIN TCN TPC ITEST TEN IBP2 testmirror
+xtm VDDA VSS HIN TPC ITEST TEN IBP2 testmirror
 
 * tester: pin held at 0.6 V through its source resistance
 vtester tester 0 0.6

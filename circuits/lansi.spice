@@ -17,7 +17,7 @@ xinput VDDA VSS IIN DA VFB VFBC INA INAB si_input
 xdoubler VDDA VSS HIN RES CLO CHI TCN TPC DIG_LO DIG_HI REPL REPLB IBP1 IBN1 doubler
 xcomplo VDDA VSS CLO LAT LATB DIG_LO DIGB_LO comparator
 xcomphi VDDA VSS CHI LAT LATB DIG_HI DIGB_HI comparator
-xtest VDDA VSS HIN TCN TPC ITEST TEST_EN IBP2 testmirror
+xtest VDDA VSS HIN TPC ITEST TEST_EN IBP2 testmirror
 
 * wire loads
 xcw_hin HIN VSS cparasitic c=15f

@@ -52,8 +52,8 @@ Pins
      - 4 uA reference current into the pin
    * - ITEST
      - output
-     - copy of the held stage current, sunk from a pin held at 0.6 V while test mode is frozen; zero
-       otherwise
+     - copy of the held stage current, sunk from a pin held at 0.6 V while test mode is frozen, and
+       leakage alone otherwise (given under Performance)
    * - CLK
      - input
      - 4 MHz clock (VDDD levels)
@@ -108,9 +108,13 @@ mirror on. The freeze starts at the rising edge of CLK that begins that cycle an
 high. CLK keeps running during the freeze. When TEST falls one discarded conversion runs and normal
 conversion resumes, and a new rising edge of TEST repeats the sequence.
 
-In cycle 1 memory A holds the input sample, so with TSTAGE = 1 ITEST is IIN as the memory holds it,
-including the memory's hold error and the error of the standing currents. In a later cycle ITEST shows the
-residue held in that cycle.
+ITEST is the held stage current x, the current that the frozen memory holds less the standing current J.
+In cycle 1 memory A holds the input sample, so with TSTAGE = 1 J is the current of the pin's sink and
+ITEST is the pin's current as the memory holds it, including the memory's hold error. That current is
+not IIN alone. The pin still moves when memory A's switch opens at the end of cycle 0, so memory A also
+takes the current that the source's capacitance and shunt draw at that moment, 22 to 50 nA with the
+2 pF, 100 Mohm photodiode of the testbenches (pin_settling_na of the testfreeze bench). In a later cycle
+ITEST shows the residue held in that cycle.
 
 A tester takes these steps:
 
@@ -142,7 +146,8 @@ Inside the window ITEST follows the held current, and both move by the droop giv
 The drift is not linear. During the first 10 to 20 us of the freeze the held current settles by up to
 12 nA, and after that it changes at a steady rate. In the same time VREF and VCP return to their DC levels
 from the load of the running conversion, as the design failure note "Test-mode droop taken from a 20 us
-record" describes. ITEST outside the window has not been simulated.
+record" describes. Before the freeze ITEST carries only leakage, which the testfreeze bench reads over
+the two discarded conversions. After the freeze ends it has not been simulated.
 
 Blocks
 ------
@@ -178,7 +183,9 @@ Blocks
        and x = 5 uA.
    * - testmirror
      - cascoded copy of the held current J + x + 2 uA less a return of J and the comparators' 2 uA
-       shift, so that ITEST carries the held stage value x while test mode is frozen
+       shift, so that ITEST carries the held stage value x while test mode is frozen. The copy's drain
+       is held at the doubler's drain level by a third copy of the doubler's amplifier, and the return's
+       sink works near the input pin's level. Outside test mode the copy's cascodes are held off.
 
 Controller
 ----------
@@ -638,7 +645,8 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - loop gain of the follower in both phases at 0, 8 and 15 uA, from its closed loop
    * - doubler
      - loop gain of each of the doubler's two regulators at 2, 8 and 14 uA of held current, with the
-       residue taken by a memory or by the replica, from its closed loop
+       residue taken by a memory or by the replica, and of the test mirror's copy regulator in test mode
+       with the residue on the replica, each from its closed loop
    * - settle
      - a stage with both memories and the input path, the residue of memory B stepped from 14 to 2 uA
        and from 2 to 14 uA of memory current and read 115 ns after the join, against its settled value
@@ -647,13 +655,20 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
    * - testpin
      - the doubler and test mirror fed by a held-current source of kit devices at x = 1, 4 and 7 uA,
        with 4 uA sources in place of the bias cell's outputs, ITEST into a pin held at 0.6 V
+   * - testfreeze
+     - the whole circuit with TEST high when RST_N is released and TSTAGE = 1, IIN of 1, 4 and 7 uA, ITEST
+       into a pin held at 0.6 V and memory A's held current averaged from 0.5 to 0.75 us after the freeze,
+       against memory A's held current less J of the pin's sink (test_pin_circuit) and less its sampled
+       current (the last 5.5 ns before its switch opens) less IIN (test_pin_input); ITEST outside test mode
+       over the two discarded conversions
    * - adc16
      - the whole circuit converting 16 currents from 0.2 to 7.8 uA at 500 kS/s
    * - convert
      - the whole circuit converting one current, used by make typ
    * - testmode (make testmode)
      - the whole circuit in test mode with TSTAGE = 1, starting with the bootstrap capacitors
-       discharged, ITEST read at eight times from 0.5 to 100 us after the freeze
+       discharged, ITEST read at eight times from 0.5 to 100 us after the freeze, against memory A's held
+       current less J of the pin's sink and against IIN
    * - model
      - block simulations of the stage at the corner and mismatch sample, the fit of the model's
        parameters, and the model with the controller in Icarus (see Model)

@@ -194,7 +194,8 @@ Review of the landed macro
 The macro as landed (si_memory drawn and extracted, the model, the logic and the flow built) was
 reviewed in the same way, from its netlists, benches, model bench, documents and one CI run. Its
 findings RV-6 to RV-17 are listed here. Those that concern the test mirror, the supply ripple and the
-start of the hold bench are not covered yet, and the table says so.
+start of the hold bench are not covered yet, and the table says so. RV-18 was found later, on the whole
+circuit in test mode.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +287,8 @@ start of the hold bench are not covered yet, and the table says so.
      - With 0.5 uA of keep-alive the pin's time constant at zero input is 110 to 160 ns.
      - Not in the circuit, which has no keep-alive current.
      - Not covered.
+   * - RV-18
+     - serious
+     - Whole circuit at 1 uA: ITEST missed held less (sampled less IIN) by 2.96 % (tt), 5.67 % (ff_hot).
+     - Copy drain regulated, return sink at the pin's level. That reading also counts the pin's settling.
+     - test_pin_circuit. test_pin_input stays open.

@@ -8,8 +8,10 @@ from . import measure
 from .datafile import DataError, read_table
 
 CONVERSIONS = 16
-# Mm of memory A in the extracted si_memory, probed by the testmode bench
-MEMORY_DEVICE = ("x42", ["vs", "g", "x", "vs"], "sg13_lv_pmos")
+# Mm of memory A in the extracted si_memory, and the lower device of the pin's J sink in si_input,
+# probed by the testmode and testfreeze benches
+MEMORY_DEVICE = ("si_memory", "x42", ["vs", "g", "x", "vs"], "sg13_lv_pmos", "Mm")
+SINK_DEVICE = ("si_input", "xjs", ["js", "vfb", "vss", "vss"], "sg13_lv_nmos", "the J sink")
 # the residue steps of the settle bench must span most of 2 to 14 uA
 SETTLE_STEP = 8e-6
 DOUBLER_LOOPS = [
@@ -18,6 +20,7 @@ DOUBLER_LOOPS = [
     for load in ("joined", "replica")
     for loop in ("input", "output")
 ]
+TEST_COPY_LOOPS = [f"doubler_test_copy_{current}.dat" for current in ("2u", "8u", "14u")]
 
 
 def _folder():
@@ -73,16 +76,20 @@ def fvf(folder):
     return {"pm_deg": min(margins)}
 
 
-def doubler(folder):
+def _worst_margin(folder, names):
     margins = []
-    for name in DOUBLER_LOOPS:
+    for name in names:
         path = folder / name
         table = read_table(path, 3)
         try:
             margins.append(measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
         except ValueError as error:
             raise DataError(f"{path}: {error}") from None
-    return {"pm_deg": min(margins)}
+    return min(margins)
+
+
+def doubler(folder):
+    return {"pm_deg": _worst_margin(folder, DOUBLER_LOOPS), "test_pm_deg": _worst_margin(folder, TEST_COPY_LOOPS)}
 
 
 def settle(folder):
@@ -131,7 +138,8 @@ def testmode(folder):
         raise DataError(f"{path}: the times after the freeze must be positive and rise")
     if np.ptp(iin) != 0 or iin[0] <= 0:
         raise DataError(f"{path}: expected one positive input current")
-    _check_memory_device(folder / "cells.spice")
+    _check_device(folder / "cells.spice", MEMORY_DEVICE)
+    _check_device(folder / "cells.spice", SINK_DEVICE)
     return {
         "error_pct": measure.test_pin_error(held, itest),
         "iin_error_pct": measure.test_pin_error(iin, itest),
@@ -144,22 +152,49 @@ def testmode(folder):
     }
 
 
-def _check_memory_device(path):
+def testfreeze(folder):
+    path = folder / "testfreeze.dat"
+    table = read_table(path, 6, rows=1)
+    iin, sampled, held, itest, itest_off, sink = table[0]
+    if iin <= 0:
+        raise DataError(f"{path}: expected a positive input current")
+    if not 0 < sink < sampled:
+        raise DataError(f"{path}: the J sink must carry a positive current below memory A's sampled current")
+    _check_device(folder / "cells.spice", MEMORY_DEVICE)
+    _check_device(folder / "cells.spice", SINK_DEVICE)
+
+    # The held stage current is memory A's held current less J, the current of the pin's sink. The
+    # sampled current less IIN also holds the current that the pin still delivers into the
+    # photodiode at the sample, which is reported as the input's settling and judged apart.
+    stage = held - sink
+    return {
+        "error_pct": measure.test_pin_error([stage], [itest]),
+        "input_error_pct": measure.test_pin_error([held - (sampled - iin)], [itest]),
+        "itest_ua": 1e6 * itest,
+        "stage_ua": 1e6 * stage,
+        "sink_ua": 1e6 * sink,
+        "pin_settling_na": 1e9 * (sampled - iin - sink),
+        "hold_step_na": 1e9 * (held - sampled),
+        "itest_off_na": 1e9 * itest_off,
+    }
+
+
+def _check_device(path, device):
+    cell, name, nets, model, role = device
     if not path.is_file():
-        raise DataError(f"{path}: missing, so the probed memory device cannot be checked")
-    name, nets, model = MEMORY_DEVICE
+        raise DataError(f"{path}: missing, so the probed devices cannot be checked")
     inside = False
     for line in path.read_text(errors="replace").splitlines():
         words = line.lower().split()
-        if words[:2] == [".subckt", "si_memory"]:
+        if words[:2] == [".subckt", cell]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             break
         elif inside and words[:1] == [name]:
             if words[1:5] != nets or words[5:6] != [model]:
-                raise DataError(f"{path}: {name} of si_memory is '{line.strip()}', not Mm ({' '.join(nets)} {model})")
+                raise DataError(f"{path}: {name} of {cell} is '{line.strip()}', not {role} ({' '.join(nets)} {model})")
             return
-    raise DataError(f"{path}: no device {name} in si_memory, so the held current was not probed on Mm")
+    raise DataError(f"{path}: no device {name} in {cell}, so {role} was not probed")
 
 
 def adc16(folder):
@@ -195,6 +230,7 @@ BENCHES = {
     "adc16": adc16,
     "convert": convert,
     "testmode": testmode,
+    "testfreeze": testfreeze,
 }
 
 

@@ -88,7 +88,7 @@ vdlo dlos 0 0
 rdlo dlos dig_lo {rdigit}
 vdhi dhis 0 0
 rdhi dhis dig_hi {rdigit}
-xtest vdda 0 hin tcn tpc itest ten ibp2 testmirror
+xtest vdda 0 hin tpc itest ten ibp2 testmirror
 vten tens 0 0
 rten tens ten 1k
 vtpin tpin 0 0.6

@@ -140,7 +140,7 @@ def loop_text(second_pole):
 
 
 def write_doubler_loops(folder, weak=None, weak_pole=3e6):
-    for name in post.DOUBLER_LOOPS:
+    for name in post.DOUBLER_LOOPS + post.TEST_COPY_LOOPS:
         write(folder, name, loop_text(weak_pole if name == weak else 1e8))
 
 
@@ -150,7 +150,19 @@ def test_doubler_takes_the_worst_loop(tmp_path, monkeypatch, capsys, weak):
     status, output = run(monkeypatch, tmp_path, "doubler", capsys)
     assert status == 0
     # a second pole at 3 MHz pulls the crossing to 5 MHz and leaves about 31 degrees
-    assert 28 < figures(output.out)["pm_deg"] < 34
+    values = figures(output.out)
+    assert 28 < values["pm_deg"] < 34
+    assert 82 < values["test_pm_deg"] < 86
+
+
+@pytest.mark.parametrize("weak", [post.TEST_COPY_LOOPS[0], post.TEST_COPY_LOOPS[-1]])
+def test_doubler_test_copy_loop_apart(tmp_path, monkeypatch, capsys, weak):
+    write_doubler_loops(tmp_path, weak)
+    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+    assert status == 0
+    values = figures(output.out)
+    assert 28 < values["test_pm_deg"] < 34
+    assert 82 < values["pm_deg"] < 86
 
 
 def test_doubler_margin_of_a_clean_loop(tmp_path, monkeypatch, capsys):
@@ -169,16 +181,17 @@ def test_doubler_margin_of_a_clean_loop(tmp_path, monkeypatch, capsys):
     ("1e3 1e3 0\n1e4 nan 0\n", "non-finite"),
 ])
 def test_doubler_rejects_a_bad_loop(tmp_path, monkeypatch, capsys, text, message):
-    write_doubler_loops(tmp_path)
-    path = tmp_path / post.DOUBLER_LOOPS[5]
-    if text is None:
-        path.unlink()
-    else:
-        path.write_text(text)
-    status, output = run(monkeypatch, tmp_path, "doubler", capsys)
-    assert status == 1
-    assert message in output.err
-    assert output.out == ""
+    for name in (post.DOUBLER_LOOPS[5], post.TEST_COPY_LOOPS[1]):
+        write_doubler_loops(tmp_path)
+        path = tmp_path / name
+        if text is None:
+            path.unlink()
+        else:
+            path.write_text(text)
+        status, output = run(monkeypatch, tmp_path, "doubler", capsys)
+        assert status == 1
+        assert message in output.err
+        assert output.out == ""
 
 
 @pytest.mark.parametrize("text, message", [
@@ -230,6 +243,13 @@ X42 vs g x vs sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=0.3u pre_l
 """
 
 
+SINK_CELLS = """.subckt si_input VDDA VSS IIN DA VFB VFBC INA INAB
+xj IIN VFBC JS VSS sg13_lv_nmos w=1u l=0.5u
+xjs JS VFB VSS VSS sg13_lv_nmos w=1u l=2u
+.ends si_input
+"""
+
+
 def readings_text(iin=1e-6, itest=None, held=None):
     after = np.array([0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6])
     if held is None:
@@ -242,7 +262,7 @@ def readings_text(iin=1e-6, itest=None, held=None):
 
 
 def test_testmode_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    write(tmp_path, "cells.spice", MEMORY_CELLS + SINK_CELLS)
     write(tmp_path, "testmode.dat", readings_text())
     status, output = run(monkeypatch, tmp_path, "testmode", capsys)
     assert status == 0
@@ -257,7 +277,7 @@ def test_testmode_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_testmode_worst_reading_in_either_direction(tmp_path, monkeypatch, capsys):
-    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    write(tmp_path, "cells.spice", MEMORY_CELLS + SINK_CELLS)
     held = np.full(8, 4e-6)
     for low, high in ((0.97, 1.02), (1.02, 0.97)):
         itest = held.copy()
@@ -276,8 +296,9 @@ def test_testmode_worst_reading_in_either_direction(tmp_path, monkeypatch, capsy
 
 @pytest.mark.parametrize("cells, message", [
     (None, "missing"),
-    (MEMORY_CELLS.replace("X42 vs g x vs", "X42 y3 gr vs vs"), "not Mm"),
-    (MEMORY_CELLS.replace("X42", "X41"), "no device x42"),
+    (MEMORY_CELLS.replace("X42 vs g x vs", "X42 y3 gr vs vs") + SINK_CELLS, "not Mm"),
+    (MEMORY_CELLS.replace("X42", "X41") + SINK_CELLS, "no device x42"),
+    (MEMORY_CELLS, "no device xjs"),
 ])
 def test_testmode_checks_the_probed_device(tmp_path, monkeypatch, capsys, cells, message):
     if cells is not None:
@@ -299,10 +320,57 @@ def test_testmode_checks_the_probed_device(tmp_path, monkeypatch, capsys, cells,
     ("5e-7 1e-6 1e-6 1e-6\n1e-6 1e-6 nan 1e-6\n", "non-finite"),
 ])
 def test_testmode_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message):
-    write(tmp_path, "cells.spice", MEMORY_CELLS)
+    write(tmp_path, "cells.spice", MEMORY_CELLS + SINK_CELLS)
     if text is not None:
         write(tmp_path, "testmode.dat", text)
     status, output = run(monkeypatch, tmp_path, "testmode", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
+
+
+def freeze_text(iin=1e-6, sampled=5.05e-6, held=5.07e-6, itest=1.07e-6, itest_off=0.5e-9, sink=4.02e-6):
+    values = f"{iin:.6e} {sampled:.9e} {held:.9e} {itest:.9e} {itest_off:.6e} {sink:.9e}"
+    return f"# iin sampled held itest off sink\n{values}\n"
+
+
+def test_testfreeze_against_the_stage_current(tmp_path, monkeypatch, capsys):
+    # J of 4.02 uA leaves 1.05 uA of stage current in the 5.07 uA held, and the sampled 5.05 uA less
+    # IIN and J leaves 30 nA that the pin still delivered at the sample. Against IIN and the hold step,
+    # 1.02 uA, the same readings are 5 % and 0.88 % off.
+    write(tmp_path, "cells.spice", MEMORY_CELLS + SINK_CELLS)
+    for itest, input_error in ((1.071e-6, 5.0), (1.029e-6, 0.9 / 1.02)):
+        write(tmp_path, "testfreeze.dat", freeze_text(itest=itest))
+        status, output = run(monkeypatch, tmp_path, "testfreeze", capsys)
+        assert status == 0
+        values = figures(output.out)
+        assert values["error_pct"] == pytest.approx(2.0, rel=1e-4)
+        assert values["input_error_pct"] == pytest.approx(input_error, rel=1e-4)
+        assert values["stage_ua"] == pytest.approx(1.05, rel=1e-6)
+        assert values["sink_ua"] == pytest.approx(4.02, rel=1e-6)
+        assert values["pin_settling_na"] == pytest.approx(30, rel=1e-4)
+        assert values["hold_step_na"] == pytest.approx(20, rel=1e-4)
+        assert values["itest_off_na"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("text, cells, message", [
+    (None, MEMORY_CELLS + SINK_CELLS, "missing"),
+    (freeze_text() + freeze_text().splitlines()[1] + "\n", MEMORY_CELLS + SINK_CELLS, "expected 1 data lines"),
+    ("1e-6 5e-6 5e-6 1e-6 0\n", MEMORY_CELLS + SINK_CELLS, "columns"),
+    (freeze_text(iin=0), MEMORY_CELLS + SINK_CELLS, "positive input"),
+    (freeze_text(sink=5.1e-6), MEMORY_CELLS + SINK_CELLS, "J sink"),
+    (freeze_text(sink=-1e-9), MEMORY_CELLS + SINK_CELLS, "J sink"),
+    (freeze_text(), MEMORY_CELLS.replace("X42", "X41") + SINK_CELLS, "no device x42"),
+    (freeze_text(), MEMORY_CELLS + SINK_CELLS.replace("JS VFB VSS VSS", "JS VFBC VSS VSS"), "not the J sink"),
+    (freeze_text(), MEMORY_CELLS, "no device xjs"),
+    (freeze_text(), None, "missing"),
+])
+def test_testfreeze_rejects_bad_runs(tmp_path, monkeypatch, capsys, text, cells, message):
+    if cells is not None:
+        write(tmp_path, "cells.spice", cells)
+    if text is not None:
+        write(tmp_path, "testfreeze.dat", text)
+    status, output = run(monkeypatch, tmp_path, "testfreeze", capsys)
     assert status == 1
     assert message in output.err
     assert output.out == ""

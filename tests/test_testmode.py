@@ -1,13 +1,13 @@
 import pytest
 
 from lansi import testmode
-from test_post import MEMORY_CELLS, readings_text
+from test_post import MEMORY_CELLS, SINK_CELLS, readings_text
 
 
 def make_run(folder, name, iin, scale=1.01):
     run = folder / "spec" / "testmode" / name
     run.mkdir(parents=True)
-    (run / "cells.spice").write_text(MEMORY_CELLS)
+    (run / "cells.spice").write_text(MEMORY_CELLS + SINK_CELLS)
     held = iin + 50e-9
     (run / "testmode.dat").write_text(readings_text(iin, [scale * held] * 8, [held] * 8))
 
