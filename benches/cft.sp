@@ -17,7 +17,7 @@ xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
 * start the bias loop near its working point, without it the solver stalls on iref at ss_cold and in
 * some mismatch samples
-.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
+.nodeset v(iref)=0.45 v(vref)={vdd-0.6} v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
 
 * controller outputs, one sample and one hold a step
 vclk clks 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
@@ -82,8 +82,8 @@ rtie xmem.gr vref {rtie}
 .save i(vres) i(vhin) v(xmem.gr) v(vref)
 
 .control
-* Vref's filter needs microseconds, so the follower gate starts at the reference that a first
-* operating point finds with the switches open.
+* The follower gate has no DC path while the memory holds at time zero, so it starts at the reference
+* that a first operating point finds with the switches open.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop

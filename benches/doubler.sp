@@ -16,7 +16,7 @@ cref iref 0 2p
 xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
 * start the operating point near the reference diode voltage, without it the solver stalls on iref
-.nodeset v(iref)=0.45 v(vfb)=0.45
+.nodeset v(iref)=0.45 v(vref)={vdd-0.6} v(vfb)=0.45
 
 * controller outputs held static, second half of the cycle
 vclk clk 0 0

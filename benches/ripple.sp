@@ -21,7 +21,7 @@ xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
 * start the bias loop near its working point, without it the solver stalls on iref at ss_cold and in
 * some mismatch samples
-.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
+.nodeset v(iref)=0.45 v(vref)={vdd-0.6} v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
 
 * controller outputs: cycle 0 samples the pin into a, cycle 1 holds a while b takes the residue,
 * cycle 2 holds b while a takes the next residue
@@ -99,8 +99,8 @@ rmk3 mk3 0 1meg
 * The offsets place the last edge 0 to 80 ns before each opening with both signs; 51.5 ns puts a
 * rising edge on the opening of a and 1.5 ns a falling edge on the opening of b.
 .control
-* Vref's filter needs microseconds, so the follower gate starts at the reference that a first
-* operating point finds with the switches open.
+* The follower gate has no DC path while the memory holds at time zero, so it starts at the reference
+* that a first operating point finds with the switches open.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop

@@ -15,7 +15,7 @@ xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
 
 * start the bias loop near its working point, without it the solver stalls on iref at ss_cold and in
 * some mismatch samples
-.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
+.nodeset v(iref)=0.45 v(vref)={vdd-0.6} v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
 
 * controller outputs: cycle 0 and cycle 1 of a conversion, twice
 * Cycle 0 samples the pin into a while b holds, and cycle 1 holds a while b takes the residue. The pin
@@ -53,9 +53,9 @@ vresb resb res 0
 vrefpa vref vrefa 0
 vrefpb vref vrefb 0
 
-* Each closing of s2 draws charge from vref into its bootstrap, so in operation vref sits tens of mV
-* below its dc level. A first run measures the mean current that the memories draw from vref over one
-* cycle of each, and this load, present only at the operating point, starts the filter at that level.
+* Each closing of s2 draws charge from vref into its bootstrap, so in operation vref sits slightly below
+* its dc level. A first run measures the mean current that the memories draw from vref over one cycle of
+* each, and this load, present only at the operating point, starts vref at that level.
 iloadref vref 0 pwl(0 {loadref} 1p 0)
 
 * photodiode; the source also runs backwards so that the residue reaches the bottom of its range
@@ -92,8 +92,8 @@ xcw_hi dighi 0 cparasitic c=5f
 * it has settled, and the line through those two reads gives the settled value at the first read,
 * because vref, vcp and the held current of a drift slowly once the clock has stopped.
 .control
-* Vref's filter needs microseconds, so the held gates start at the reference that a first
-* operating point finds with the switches open, once without the load and once with it.
+* The held gates have no DC path while both memories hold at time zero, so they start at the reference
+* that a first operating point finds with the switches open, once without the load and once with it.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop

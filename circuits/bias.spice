@@ -36,12 +36,15 @@ xp3c IBN2 VPC A3 VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6
 xn7 VPC VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
 xp7 VPC VPC VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ weak diode sets the cascode gate a saturation voltage below the unit gate
 
-* follower reference from a half-size copy of m3 at half its current
-xra VDDA SA VSS rppd w=0.5u l=43u b=0 $ 23 kohm, 0.09 v at 4 ua
-xm3r VRU VRU SA SA sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ half of m3
-xn4c VRU VFBC N4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
-xn4 N4 VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
-xrr VRU VREF VSS rppd w=0.5u l=1900u b=0 $ 1 mohm, with 3 pf a 3 us filter against supply edges
+* follower reference from a copy of m3 at its own current
+* VREF is the replica's own node with no filter resistor, so that the charge that each closing of S2
+* draws, about 15 fC, does not hold it low in conversion and take the memory's headroom at ss_cold.
+xra VDDA SA VSS rppd w=1u l=43u b=0 $ 11.5 kohm, 0.09 v at 8 ua
+xm3r VREF VREF SA SA sg13_lv_pmos w=3u l=0.3u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ same as m3
+xn4ca VREF VFBC N4A VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
+xn4a N4A VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
+xn4cb VREF VFBC N4B VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode unit
+xn4b N4B VFB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink unit
 xcr VREF VDDA cap_cmim w=45u l=45u $ 3 pf, to vdda so that the reference follows the memory source
 
 * memory cascode gate from a narrow copy of the memory at midscale density

@@ -171,10 +171,10 @@ Blocks
      - non-overlapping and delayed switch drives from CLK and the controller's outputs, built from gates
        and rppd-MIM delays
    * - bias
-     - mirrors IREF into every standing current, makes VREF from a replica of M3 and VCP from a replica of
-       Mm, each filtered by 1 Mohm and 3 pF. Each closing of S2 draws charge from VREF, so in operation
-       VREF sits below its DC level (at ff_hot 0.690 V against 0.756 V, note "Residue sample not
-       settled at the ends of the range").
+     - mirrors IREF into every standing current, makes VREF from a copy of M3 at its own current, held by
+       3 pF to VDDA, and VCP from a replica of Mm filtered by 1 Mohm and 3 pF. VREF has no filter
+       resistor, so the charge that each closing of S2 draws from it does not hold it below its DC level
+       in conversion (note "Hold error of the cancelled memory in conversion").
    * - doubler
      - degenerated NMOS mirror with a gain of 2.025 and regulated cascodes, the switched subtraction
        sources, the residue-node replica, the comparator copies and thresholds

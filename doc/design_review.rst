@@ -193,9 +193,9 @@ Review of the landed macro
 
 The macro as landed (si_memory drawn and extracted, the model, the logic and the flow built) was
 reviewed in the same way, from its netlists, benches, model bench, documents and one CI run. Its
-findings RV-6 to RV-17 are listed here. Those that concern the test mirror, the supply ripple and the
-start of the hold bench are not covered yet, and the table says so. RV-18 was found later, on the whole
-circuit in test mode.
+findings RV-6 to RV-17 are listed here. Most of those that concern the test mirror, the supply ripple
+and the start of the hold bench are not covered yet, and the table says which. RV-18 was found later, on
+the whole circuit in test mode.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +229,8 @@ circuit in test mode.
      - serious
      - The hold figure at ss_cold depends on where the bench starts the bias filters (27.7 to 35.1 nA
        against 30 nA).
-     - Not built yet.
-     - Not covered. hold presets only the follower gate.
+     - VREF has no filter resistor. The hold bench still starts VCP at its DC level.
+     - In part. hold_error_conversion reads memory A in adc16, 0 to 8 uA, every corner.
    * - RV-10
      - serious
      - The model has no input path, and the stage check forces memory A to the transistors' current,

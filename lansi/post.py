@@ -9,7 +9,7 @@ from .datafile import DataError, read_table
 
 CONVERSIONS = 16
 # Mm of memory A in the extracted si_memory, and the lower device of the pin's J sink in si_input,
-# probed by the testmode and testfreeze benches
+# probed by the testmode, testfreeze and adc16 benches
 MEMORY_DEVICE = ("si_memory", "x42", ["vs", "g", "x", "vs"], "sg13_lv_pmos", "Mm")
 SINK_DEVICE = ("si_input", "xjs", ["js", "vfb", "vss", "vss"], "sg13_lv_nmos", "the J sink")
 # the residue steps of the settle bench must span most of 2 to 14 uA
@@ -201,10 +201,21 @@ def adc16(folder):
     table = read_table(folder / "adc16.dat", 2, rows=CONVERSIONS)
     current, code = table[:, 0], table[:, 1]
     _check_codes(folder / "adc16.dat", code)
+
+    # memory A's hold step in every conversion, the sixteen and one each at 0 and 8 uA
+    path = folder / "adc16_hold.dat"
+    hold = read_table(path, 3, rows=CONVERSIONS + 2)
+    if not np.allclose(np.sort(hold[:, 0]), np.sort(np.concatenate([current, [0.0, 8e-6]])), rtol=0, atol=1e-9):
+        raise DataError(f"{path}: expected the sixteen currents of adc16.dat and one each at 0 and 8 uA")
+    _check_device(folder / "cells.spice", MEMORY_DEVICE)
+    step = hold[:, 2] - hold[:, 1]
     return {
         "inl_lsb": measure.inl_best_fit(current, code),
         "reversals": measure.reversals(current, code),
         "code_error_lsb": measure.code_error(current, code),
+        "hold_error_na": 1e9 * measure.hold_error(hold[:, 1], hold[:, 2]),
+        "hold_step_min_na": 1e9 * float(step.min()),
+        "hold_step_max_na": 1e9 * float(step.max()),
     }
 
 

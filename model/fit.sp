@@ -21,7 +21,7 @@ rref iref 0 100meg
 cref iref 0 2p
 
 xbias vdda 0 iref vref vcp vfb vfbc ibp1 ibp2 ibn1 ibn2 bias
-.nodeset v(iref)=0.45 v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
+.nodeset v(iref)=0.45 v(vref)={vdd-0.6} v(vfb)=0.45 v(vfbc)=0.62 v(xbias.pb)=0.54 v(xbias.pc)=0.54 v(xbias.vpc)=0.26 v(xdoubler.well)={vdd}
 
 * controller outputs in the order that lansi_ctrl sets them
 vclk clks 0 dc {clkdc} @CLK@

@@ -19,6 +19,22 @@ def adc16_text(codes=None):
     return "\n".join(lines) + "\n"
 
 
+def adc16_hold_text(steps=None):
+    current = np.concatenate([np.linspace(0.2e-6, 7.8e-6, 16), [0.0, 8e-6]])
+    if steps is None:
+        steps = np.full(18, -5e-9)
+    sampled = current + 4e-6
+    lines = ["# iin sampled held"] + [f"{i:.9e} {s:.9e} {s + d:.9e}" for i, s, d in zip(current, sampled, steps)]
+    return "\n".join(lines) + "\n"
+
+
+def write_adc16(folder, codes=None, steps=None, cells=True):
+    write(folder, "adc16.dat", adc16_text(codes))
+    write(folder, "adc16_hold.dat", adc16_hold_text(steps))
+    if cells:
+        write(folder, "cells.spice", MEMORY_CELLS)
+
+
 def run(monkeypatch, folder, bench, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = post.main([bench])
@@ -37,13 +53,47 @@ def test_adc16_figures(tmp_path, monkeypatch, capsys):
     current = np.linspace(0.2e-6, 7.8e-6, 16)
     codes = np.round(current / LSB)
     codes[9] = codes[8]
-    write(tmp_path, "adc16.dat", adc16_text(codes))
+    write_adc16(tmp_path, codes)
     status, output = run(monkeypatch, tmp_path, "adc16", capsys)
     assert status == 0
     values = figures(output.out)
     assert values["reversals"] == 1
     assert values["code_error_lsb"] == pytest.approx(abs(codes[9] - current[9] / LSB), rel=1e-4)
     assert 3 < values["inl_lsb"] < 8
+    assert values["hold_error_na"] == pytest.approx(0, abs=1e-6)
+
+
+def test_adc16_hold_error_with_its_mean_removed(tmp_path, monkeypatch, capsys):
+    # steps of -5 nA everywhere but -45 nA at 8 uA (the last row) or at 0.2 uA (the first): the mean is
+    # -7.22 nA, so the worst deviation is 37.78 nA wherever the outlier sits
+    for where in (17, 0):
+        steps = np.full(18, -5e-9)
+        steps[where] = -45e-9
+        write_adc16(tmp_path, steps=steps)
+        status, output = run(monkeypatch, tmp_path, "adc16", capsys)
+        assert status == 0
+        values = figures(output.out)
+        assert values["hold_error_na"] == pytest.approx(40 * 17 / 18, rel=1e-4)
+        assert values["hold_step_min_na"] == pytest.approx(-45, rel=1e-4)
+        assert values["hold_step_max_na"] == pytest.approx(-5, rel=1e-4)
+
+
+@pytest.mark.parametrize("hold, cells, message", [
+    (None, True, "adc16_hold.dat: missing"),
+    ("".join(adc16_hold_text().splitlines(True)[:-1]), True, "expected 18"),
+    (adc16_hold_text().replace("8.000000000e-06", "7.900000000e-06"), True, "one each at 0 and 8 uA"),
+    (adc16_hold_text(), False, "cells.spice: missing"),
+])
+def test_adc16_rejects_a_bad_hold_record(tmp_path, monkeypatch, capsys, hold, cells, message):
+    write_adc16(tmp_path, cells=cells)
+    if hold is None:
+        (tmp_path / "adc16_hold.dat").unlink()
+    else:
+        write(tmp_path, "adc16_hold.dat", hold)
+    status, output = run(monkeypatch, tmp_path, "adc16", capsys)
+    assert status == 1
+    assert message in output.err
+    assert output.out == ""
 
 
 def test_convert_one_line(tmp_path, monkeypatch, capsys):
@@ -214,6 +264,7 @@ def test_convert_rejects_bad_files(tmp_path, monkeypatch, capsys, text, message)
 
 
 def test_adc16_needs_sixteen_conversions(tmp_path, monkeypatch, capsys):
+    write_adc16(tmp_path)
     write(tmp_path, "adc16.dat", "".join(adc16_text().splitlines(True)[:-1]))
     status, output = run(monkeypatch, tmp_path, "adc16", capsys)
     assert status == 1

@@ -24,9 +24,9 @@ The note on the largest step of the ripple and hold benches comes from runs of t
 signoff sim on 2026-12-24 and 25 in scratch clones with the decks changed, as the note describes.
 The note on the CI budget comes from the runs of .ci/run that it names and from hand runs with ngspice of
 copies of decks from run folders of signoff sim, on 2026-12-25.
-The notes on the test pin on the whole circuit come from runs of the testfreeze bench through signoff sim
-on 2026-12-25, in part in scratch copies with more probes or with the circuit changed as each note
-describes.
+The notes on the test pin on the whole circuit and on the hold error in conversion come from runs of the
+testfreeze and adc16 benches through signoff sim on 2026-12-25, in part in scratch copies with more
+probes or with the circuit changed as each note describes.
 
 .. toctree::
    :glob:

@@ -76,4 +76,8 @@ at ff_hot the drain sat at 1.17 V and the gate jumped from 0.68 V to 0.96 V, aga
 Fix
 ---
 
-None yet. The row residue_settling stays on the pending list with these figures.
+None was made for this row itself. Since VREF became the reference replica's own node, with no filter
+resistor (note "Hold error of the cancelled memory in conversion"), the settle testbench gives 2.7 nA
+at ff_hot, 15.1 nA at tt and 10.6 nA at ss_cold (signoff sim of settle at each corner, si_memory
+extracted). Why the change helps most at ff_hot has not been analysed. The row, which is judged at
+ff_hot, is met.
