@@ -93,7 +93,8 @@ Timing
 
 After RST_N is released the controller runs one discarded conversion before the first VALID, because the
 bootstrapped switch drives start without charge. Cycle 0 of that conversion starts at the third rising edge
-of CLK after the release. A result appears on CODE with VALID during cycle 0 of the following conversion,
+of CLK after the release. After power-up VCP settles through its 1 Mohm and 3 pF filter, and codes given
+before then can be wrong. The discarded conversion does not cover that settling. A result appears on CODE with VALID during cycle 0 of the following conversion,
 once every 2 us, and CODE holds until the next VALID.
 
 Test mode
@@ -351,7 +352,7 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - 0.047 to 0.074
      - 0.1, the project's own row
      - model
-   * - hold error over 0 to 8 uA, offset removed (nA)
+   * - hold error over 0 to 8 uA, offset removed (end of the hold phase) (nA)
      - 16.8
      - 27.8
      - 14.6
@@ -633,7 +634,8 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - What it runs
    * - hold
      - one memory with the bias cell, the doubler, both comparators and the idle test mirror as its load,
-       the input stepped from 0 to 8 uA, held minus sampled current with its mean removed
+       the input stepped from 0 to 8 uA, held minus sampled current with its mean removed, the held
+       current read at the end of the hold phase, where the next memory takes the held current
    * - cft
      - the same memory at 4 uA, once as designed and once with the follower gate tied to VREF
    * - ripple

@@ -194,8 +194,8 @@ Review of the landed macro
 The macro as landed (si_memory drawn and extracted, the model, the logic and the flow built) was
 reviewed in the same way, from its netlists, benches, model bench, documents and one CI run. Its
 findings RV-6 to RV-17 are listed here. Most of those that concern the test mirror, the supply ripple
-and the start of the hold bench are not covered yet, and the table says which. RV-18 was found later, on
-the whole circuit in test mode.
+and the start of the hold bench are not covered yet, and the table says which. RV-18 and RV-19 were found
+later, on the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,9 @@ the whole circuit in test mode.
      - Whole circuit at 1 uA: ITEST missed held less (sampled less IIN) by 2.96 % (tt), 5.67 % (ff_hot).
      - Copy drain regulated, return sink at the pin's level. That reading also counts the pin's settling.
      - test_pin_circuit. test_pin_input stays open.
+   * - RV-19
+     - minor
+     - The datasheet left out that VCP settles after power-up, later than the discarded conversion, and
+       where in the hold phase the hold error is read.
+     - Timing and the hold row now state both.
+     - Documents alone, no run.
