@@ -36,15 +36,12 @@ vts2 ts2_in 0 {vddd}
 vts1 ts1_in 0 {vddd}
 vts0 ts0_in 0 {vddd}
 
-* time-step marks 6 to 18 ns after each clock fall
-* A sampling switch closes 10 ns after the fall, and the join and the digit follow. Every other edge
-* follows a corner of the clock, which restarts ngspice's step small. Without these corners the solver at
-* trtol 7 can stride into those edges with a 2 ns step and then stop on a time step too small (16 ns after
-* a fall at ss_cold with the first set alone).
+* time-step marks 6 to 12 ns after each clock fall
+* A sampling switch closes there, 10 ns after the fall. Every other edge follows a corner of the clock,
+* which restarts ngspice's step small. Without these corners the solver at trtol 7 can stride into the
+* sampling edge with a 2 ns step and then stop on a time step too small.
 vmark mark 0 pulse(0 1 231n 2n 2n 2n 250n)
 rmark mark 0 1meg
-vmark2 mark2 0 pulse(0 1 237n 2n 2n 2n 250n)
-rmark2 mark2 0 1meg
 
 .control
 save v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)

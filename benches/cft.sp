@@ -82,12 +82,15 @@ rtie xmem.gr vref {rtie}
 .save i(vres) i(vhin) v(xmem.gr) v(vref)
 
 .control
-* The follower gate has no DC path while the memory holds at time zero, so it starts at the reference
-* that a first operating point finds with the switches open.
+* The held gates have no DC path while the memory holds at time zero, so both start at the reference
+* that a first operating point finds with the switches open, where the memory's gate sits at the
+* 8 uA of this bench. With the memory's gate left at 0.68 V the operating point of one mismatch sample
+* converged only by ngspice's transient fallback.
 tran 0.1n 0.2n
 let vrefop = v(vref)[0]
 set vrefv = $&vrefop
 alterparam gric=$vrefv
+alterparam gstart=$vrefv
 destroy all
 reset
 

@@ -113,8 +113,9 @@ ITEST is the held stage current x, the current that the frozen memory holds less
 In cycle 1 memory A holds the input sample, so with TSTAGE = 1 J is the current of the pin's sink and
 ITEST is the pin's current as the memory holds it, including the memory's hold error. That current is
 not IIN alone. The pin still moves when memory A's switch opens at the end of cycle 0, so memory A also
-takes the current that the source's capacitance and shunt draw at that moment, 22 to 50 nA with the
-2 pF, 100 Mohm photodiode of the testbenches (pin_settling_na of the testfreeze bench). In a later cycle
+takes the current that the source's capacitance and shunt draw at that moment, 23 to 37 nA with the
+2 pF, 100 Mohm photodiode of the testbenches (pin_settling_na of the testfreeze bench in the sign-off
+run of the Performance table). In a later cycle
 ITEST shows the residue held in that cycle.
 
 A tester takes these steps:
@@ -144,10 +145,11 @@ testmode bench, with the freeze at 5.10 us). For TSTAGE = 1 at 4 MHz the freeze 
      - 5.25 to 102.75 us
 
 Inside the window ITEST follows the held current, and both move by the droop given under Performance.
-The drift is not linear. During the first 10 to 20 us of the freeze the held current settles by up to
-12 nA, and after that it changes at a steady rate. In the same time VREF and VCP return to their DC levels
-from the load of the running conversion, as the design failure note "Test-mode droop taken from a 20 us
-record" describes. Before the freeze ITEST carries only leakage, which the testfreeze bench reads over
+The drift is not linear. During the first 10 us of the freeze the held stage current moves by up to
+7 nA, at 1 and 7 uA against the direction of its later drift, and from 20 us on it changes at a nearly
+steady rate (testmode runs under Performance). In the first microseconds VCP returns through its 1 Mohm
+and 3 pF filter to its DC level from the load of the running conversion; VREF has no filter. The design
+failure note "Test-mode droop taken from a 20 us record" describes the same drift on an earlier circuit. Before the freeze ITEST carries only leakage, which the testfreeze bench reads over
 the two discarded conversions. After the freeze ends it has not been simulated.
 
 Blocks
@@ -546,78 +548,77 @@ ss_cold_hv").
 Test mode
 ~~~~~~~~~
 
-The test-mode figures come from make testmode on 2026-12-24 in a clean clone of commit 06aca2d, three
-runs at a time: signoff sim benches/make.toml testmode -j 3 --corner tt,ss_cold,ff_hot --at
-iin=1e-6,4e-6,7e-6, then python -m lansi.testmode, one run a corner and current, on the circuit with the
-doubler drawn for a gain of 2.025, with the whole-circuit harness starting the doubler's output-side
-regulator at its working levels. Against the run on commit 6a5b5b2, before those start levels, six
-figures moved: at 4 uA, ITEST against IIN from 0.70 to 0.72 % at tt and from 2.06 to 2.07 % at ff_hot,
-and four droops by 0.1 to 0.6 nA per 100 us; the others in the table are the same. Each run has TSTAGE = 1 and starts with
-the bootstrap capacitors of both memories discharged, the state after a long freeze or reset. si_memory is
-extracted and the other blocks are schematic. ITEST and the held current are each read at eight times from
-0.5 to 100 us after the freeze, averaged over one clock period. The errors are the worst of the eight
-readings, and the droop is the change of ITEST from the first reading to the last, scaled to 100 us.
+The test-mode figures come from make testmode's command on 2026-12-25, on the circuit of commit 048b314
+(the commits since change no circuit): signoff sim benches/make.toml testmode --corner tt,ss_cold,ff_hot
+--at iin=1e-6,4e-6,7e-6, run in three parts of four, two and three runs at a time, then python -m
+lansi.testmode, one run a corner and current. Each run has TSTAGE = 1 and starts with the bootstrap
+capacitors of both memories discharged, the state after a long freeze or reset. si_memory is extracted
+and the other blocks are schematic. ITEST and the held stage current (memory A's current less J, the
+current of the pin's sink) are each read at eight times from 0.5 to 100 us after the freeze, averaged
+over one clock period. The errors are the worst of the eight readings, and the droop is the change of
+ITEST from the first reading to the last, scaled to 100 us.
 
 .. list-table::
    :header-rows: 1
 
    * - IIN
      - Corner
-     - ITEST against the held current (%)
+     - ITEST against the held stage current (%)
      - ITEST against IIN (%)
      - ITEST droop (nA per 100 us)
    * - 1 uA
      - tt
-     - 1.51
-     - 6.01
-     - +12.6
+     - 0.56
+     - 6.97
+     - +14.6
    * - 4 uA
      - tt
-     - 0.45
-     - 0.72
-     - +2.5
-   * - 7 uA
-     - tt
-     - 0.32
-     - 0.52
-     - -10.6
-   * - 1 uA
-     - ss_cold
      - 0.02
-     - 2.77
-     - +9.1
+     - 0.86
+     - +1.9
+   * - 7 uA
+     - tt
+     - 0.12
+     - 0.31
+     - -14.2
+   * - 1 uA
+     - ss_cold
+     - 0.77
+     - 4.85
+     - +7.3
    * - 4 uA
      - ss_cold
-     - 0.10
-     - 0.35
-     - +2.6
+     - 0.007
+     - 0.43
+     - +1.8
    * - 7 uA
      - ss_cold
-     - 0.14
-     - 1.06
-     - -6.6
+     - 0.11
+     - 0.41
+     - -5.4
    * - 1 uA
      - ff_hot
-     - 1.76
-     - 10.6
-     - +32.0
+     - 0.38
+     - 8.35
+     - +29.5
    * - 4 uA
      - ff_hot
-     - 0.06
-     - 2.07
-     - +2.2
+     - 0.09
+     - 0.77
+     - +0.8
    * - 7 uA
      - ff_hot
-     - 0.004
-     - 0.50
-     - -32.1
+     - 0.17
+     - 0.71
+     - -39.6
 
-ITEST stays within 1.76 % of the held current at every corner, against the 2 % of the specification's
-test-pin row. Against IIN the error is largest at 1 uA, because the held current there sits 64 nA (tt),
-19 nA (ss_cold) and 93 nA (ff_hot) above IIN at the first reading and the droop adds to it, so ITEST is a
-copy of the held stage current rather than of IIN. The discarded conversion recharges the bootstrap
-capacitors before the test conversion samples. By then the capacitor of memory A's sampling switch holds
-1.026 to 1.030 V at tt, 0.990 to 0.994 V at ss_cold and 1.053 to 1.058 V at ff_hot.
+ITEST stays within 0.77 % of the held stage current at every corner, against the 2 % of the
+specification's test-pin row. Against IIN the error is largest at 1 uA, because the held stage current
+there sits 49 nA (tt), 33 nA (ss_cold) and 50 nA (ff_hot) above IIN at the first reading, most of it the
+pin's settling current described under Test mode, and the droop adds to it, so ITEST is a copy of the
+held stage current rather than of IIN. The discarded conversion recharges the bootstrap capacitors
+before the test conversion samples. By then the capacitor of memory A's sampling switch holds 1.024 to
+1.028 V at tt, 0.989 to 0.992 V at ss_cold and 1.051 to 1.055 V at ff_hot.
 
 Verification
 ------------

@@ -42,10 +42,14 @@ FINE_STEP_UA = 0.02
 COARSE_STEP_UA = 0.2
 NOISE = ("10", "100k", "10g")
 
-# The ramp overdrives both ends, so that a reference or offset error of a sample still reaches the end
-# codes; the sine stays inside the full scale.
+# The code-density ramp runs from 4 LSB below the sample's first code edge to 4 LSB above its last, so
+# that it reaches both end codes whatever the sample's offset and gain. A coarse scan over SCAN_UA finds
+# the two edges, walking out from mid-scale: 1.2 to 1.4 uA under the first edge and above the last,
+# the model's codes fold back to 1 and to 126, and a fixed ramp wide enough for every sample's offset
+# reached those folds in some samples. The sine stays inside the full scale.
 HITS_PER_CODE = 32
-RAMP_UA = (-0.5, 9.0)
+SCAN_UA = (-2.0, 10.5, 0.02)
+OVERDRIVE_LSB = 4
 SINE_SAMPLES = 4096
 SINE_CYCLES = 67
 SINE_AMPLITUDE_UA = 3.98
@@ -314,9 +318,21 @@ def convert(folder, binary, params, currents, name, seed=1):
     return table[:, 1]
 
 
-def ramp():
-    low, high = RAMP_UA
-    count = int(round(CODES * HITS_PER_CODE * (high - low) / FULL_SCALE_UA))
+def edges(currents, codes):
+    """The highest scanned input below mid-scale that gives code 0 and the lowest above it that gives
+    the top code, each reached from mid-scale through the codes between."""
+    middle = int(np.searchsorted(currents, FULL_SCALE_UA / 2))
+    below = np.flatnonzero(codes[:middle] == 0)
+    above = np.flatnonzero(codes[middle:] == CODES - 1)
+    if below.size == 0 or above.size == 0:
+        raise BenchError(f"the scan from {currents[0]:g} to {currents[-1]:g} uA does not reach both end codes")
+    return currents[below[-1]], currents[middle + above[0]]
+
+
+def ramp(low_edge, high_edge):
+    low = low_edge - OVERDRIVE_LSB * LSB_UA
+    high = high_edge + OVERDRIVE_LSB * LSB_UA
+    count = int(round(HITS_PER_CODE * (high - low) / LSB_UA))
     return low + (np.arange(count) + 0.5) * (high - low) / count
 
 
@@ -327,7 +343,10 @@ def sine():
 
 def model_figures(folder, params, quiet, seed):
     binary = icarus(folder, "convert", ["model/tb_convert.sv", "model/lansi_model.sv", "rtl/lansi_ctrl.sv"])
-    dnl, missing = measure.code_density(convert(folder, binary, quiet, ramp(), "ramp"), CODES)
+    start, stop, step = SCAN_UA
+    scan = start + step * np.arange(int(round((stop - start) / step)) + 1)
+    low_edge, high_edge = edges(scan, convert(folder, binary, quiet, scan, "scan"))
+    dnl, missing = measure.code_density(convert(folder, binary, quiet, ramp(low_edge, high_edge), "ramp"), CODES)
     enob = measure.enob_sine(convert(folder, binary, params, sine(), "sine", seed), SINE_CYCLES)
     return {"dnl_lsb": float(np.max(np.abs(dnl))), "missing_codes": missing, "enob": enob}
 

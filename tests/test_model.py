@@ -232,6 +232,24 @@ def test_code_density_refuses_short_and_garbled():
         measure.code_density(np.full(128 * 32, 3.5))
 
 
+def test_ramp_edges_walk_out_from_mid_scale_past_the_folds():
+    scan = np.arange(-2.0, 10.5, 0.02)
+    lsb = model.LSB_UA
+    codes = np.clip(np.floor((scan - 0.3) / lsb) + 1, 0, 127)
+    codes[scan < -1.0] = 1
+    codes[scan > 9.5] = 126
+    low, high = model.edges(scan, codes)
+    assert low == pytest.approx(0.28) and codes[scan > low][0] == 1
+    assert high == pytest.approx(0.3 + 126 * lsb, abs=0.02) and codes[scan < high][-1] == 126
+    currents = model.ramp(low, high)
+    assert currents[0] > low - 4 * lsb and currents[-1] < high + 4 * lsb
+    assert currents.size == round(32 * (high - low + 8 * lsb) / lsb)
+    with pytest.raises(model.BenchError, match="end codes"):
+        model.edges(scan, np.clip(codes, 1, 127))
+    with pytest.raises(model.BenchError, match="end codes"):
+        model.edges(scan, np.clip(codes, 0, 126))
+
+
 def test_enob_ideal_and_noisy():
     n = np.arange(4096)
     x = 63.68 * np.sin(2 * np.pi * 67 * n / 4096) + 64

@@ -56,3 +56,8 @@ rest is the current that the pin's 2 pF still draws because the pin is still mov
 switch opens. The held current carries that current and ITEST copies it, so against the sampled current
 less IIN the test pin shows the input's settling. That reading is kept as its own row and stays open
 (notes "Test pin against IIN, first attempt" to "third attempt").
+
+With VREF later moved onto the reference replica's own node (note "Hold error of the cancelled memory in
+conversion"), ITEST is within 0.77 % of the held current less J, and the reading against the sampled
+current less IIN is 4.19 % at tt, 3.12 % at ss_cold and 4.00 % at ff_hot at 1 uA, with 23 to 37 nA of
+the pin's settling current (CI run on commit 048b314).
