@@ -113,7 +113,7 @@ ITEST is the held stage current x, the current that the frozen memory holds less
 In cycle 1 memory A holds the input sample, so with TSTAGE = 1 J is the current of the pin's sink and
 ITEST is the pin's current as the memory holds it, including the memory's hold error. That current is
 not IIN alone. The pin still moves when memory A's switch opens at the end of cycle 0, so memory A also
-takes the current that the source's capacitance and shunt draw at that moment, 23 to 37 nA with the
+takes the current that the source's capacitance and shunt draw at that moment, 23 to 38 nA with the
 2 pF, 100 Mohm photodiode of the testbenches (pin_settling_na of the testfreeze bench in the sign-off
 run of the Performance table). In a later cycle
 ITEST shows the residue held in that cycle.
@@ -256,8 +256,9 @@ the other blocks schematic): dc sweeps of the doubler with the digit forced to 0
 comparators' crossing points, one transient in which the memories alternate as in a conversion with
 memory A taking five pin currents from 0.2 to 7.8 uA through si_input and the 2 pF, 100 Mohm photodiode,
 and .noise of the sampling and the holding memory. The worst misfit of the stage fit is printed as
-stage_misfit_lsb. The bench then sweeps a ramp of 4864 conversions for the code density (32 hits a code,
-noise left out) and a full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's
+stage_misfit_lsb. The bench then sweeps a ramp for the code density, noise left out, from 4 LSB below the
+sample's first code edge to 4 LSB above its last, both found by a coarse scan of the model, 32
+conversions a code (4260 at tt without mismatch) and a full-scale sine of 4096 conversions with the fitted noise for the ENOB. The model's
 own reference manual, "Real-number model", gives the fit in full.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled noise is
@@ -272,17 +273,19 @@ Performance
 -----------
 
 Every figure in the table below comes from the sign-off run that .ci/run made in a clean clone of commit
-5e3d22a on 2026-12-25 (signoff run signoff/lansi.toml, fixed seeds), and the run of .ci/run on commit
-9f68bb2 printed the same figures. The exceptions are the residue settling
+343c8f2 on 2026-12-25 (signoff run signoff/lansi.toml, fixed seeds; the hold row of the drawn memory
+from signoff run signoff/si_memory.toml in the same run). The exceptions are the residue settling
 figures at tt and ss_cold, which come from signoff sim signoff/lansi.toml settle --corner CORNER
---samples 0 on commit 6f0ecb5 on 2026-12-24 (CI judges that row at ff_hot alone). The transistor benches
-simulate si_memory extracted from its layout and the other blocks as schematics (marked extracted). The
-doubler bench contains si_memory, which takes the residue, so it is marked extracted too, and only
-testpin contains no si_memory (schematic). The model rows come from the model fitted to those transistor
-runs at the same corner and sample (model). The limit of residue settling is the design's settling budget
-of 0.1 LSB, and that of the stage misfit is the model's own bound, both rows of the project's own. A
-range is the least and the greatest of the eight
-fixed-seed mismatch samples. The other limits are the specification's.
+--samples 0 on commit 4e975f0 on 2026-12-25 (CI judges that row at ff_hot alone, and the circuit has not
+changed since), and the power at ss_cold and ff_hot, which the adc16 runs of the same CI run print
+without a row to judge them. The transistor benches simulate si_memory extracted from its layout and the
+other blocks as schematics (marked extracted). The doubler bench contains si_memory, which takes the
+residue, so it is marked extracted too, and only testpin contains no si_memory (schematic). The model rows
+come from the model fitted to those transistor runs at the same corner and sample (model). The limits of
+residue settling, the stage misfit and the test-copy regulator's phase margin are the project's own, and
+test_pin_circuit and test_pin_input are two readings of the specification's test-pin row on the whole
+circuit. A range is the least and the greatest of the eight fixed-seed mismatch samples. The other limits
+are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -295,14 +298,14 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - Limit
      - From
    * - worst code error against IIN / 62.5 nA, sixteen currents (LSB)
-     - 1.27
-     - 0.95
+     - 1.41
+     - 1.52
      - 0.95
      - 2 at tt, 4 at every corner
      - adc16, extracted
    * - best-fit INL, sixteen currents (LSB)
      - 0.75
-     - 0.56
+     - 0.44
      - 0.57
      - 1.5
      - adc16, extracted
@@ -313,19 +316,19 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - 0
      - adc16, extracted
    * - power from VDDA and VDDD at 500 kS/s, controller logic excluded (uW)
-     - 169
-     - 151
-     - 190
+     - 178
+     - 160
+     - 200
      - 250 at tt
      - adc16, extracted
    * - DNL, eight mismatch samples (LSB)
-     - 0.07 to 0.37
-     - 0.07 to 0.63
-     - 0.09 to 0.39
-     - 0.75
+     - 0.25 to 0.59
+     - 0.26 to 0.56
+     - 0.15 to 0.85
+     - 0.75, not met in sample 1 at ff_hot
      - model
    * - DNL without mismatch (LSB)
-     - 0.29
+     - 0.36
      -
      -
      - 0.75 at tt, the project's own row
@@ -337,84 +340,115 @@ fixed-seed mismatch samples. The other limits are the specification's.
      - 0
      - model
    * - ENOB, full-scale sine with the noise estimate (stretch)
-     - 5.29
-     - 5.28
+     - 5.26
+     - 5.41
      - 5.34
      - at least 6.5, not met
      - model
    * - model stage residue against the transistor stage, from the pin at 0.2, 4.0 and 7.8 uA (LSB)
-     - 0.04
+     - 0.08
      -
      -
      - 0.25 at tt
      - model and extracted
    * - worst misfit of the model's stage fit, memory range 2 to 14 uA, eight mismatch samples (LSB)
-     - 0.007 to 0.016
-     - 0.002 to 0.018
-     - 0.047 to 0.074
+     - 0.005 to 0.021
+     - 0.004 to 0.030
+     - 0.030 to 0.057
      - 0.1, the project's own row
      - model
    * - hold error over 0 to 8 uA, offset removed (end of the hold phase) (nA)
-     - 16.8
-     - 27.8
-     - 14.6
+     - 9.7
+     - 21.3
+     - 6.8
      - 30
      - hold, extracted
+   * - hold error of memory A in conversion, the input sample held through cycle 1, 0 to 8 uA, offset removed, whole circuit (nA)
+     - 14.1
+     - 24.8
+     - 10.6
+     - 30
+     - adc16, extracted
    * - feedthrough reduction at 4 uA (%)
-     - 89.1
-     - 86.4
-     - 90.4
+     - 90.9
+     - 91.0
+     - 99.5
      - at least 80
      - cft, extracted
    * - feedthrough reduction at 4 uA, eight mismatch samples (%)
-     - 45.3 to 91.9 in seven samples, no operating point in sample 5
+     - 80.9 to 98.9
      -
      -
-     - at least 80 at tt, not met
+     - at least 80 at tt
      - cft, extracted
    * - held residue moved by a 50 mV supply square wave (nA)
-     - 6604
-     - 7251
-     - 6019
+     - 6663
+     - 7301
+     - 6081
      - 31, not met
      - ripple, extracted
    * - the same at 100 mV (stretch, nA)
-     - 8100
-     - 8250
-     - 7250
+     - 8105
+     - 8288
+     - 7259
      - 31, not met
      - ripple, extracted
    * - residue sampled 115 ns after the join, stepped 14 to 2 uA and 2 to 14 uA of memory current,
        error against its settled value (nA)
-     - 14.0
-     - 17.0
-     - 17.0
-     - 6.25 at ff_hot, the project's own row, not met
+     - 15.1
+     - 10.6
+     - 2.7
+     - 6.25 at ff_hot, the project's own row
      - settle, extracted
    * - follower loop phase margin, worst of six cases (deg)
-     - 71.7
-     - 66.4
-     - 83.3
+     - 69.2
+     - 64.8
+     - 80.1
      - at least 60
      - fvf, extracted
    * - doubler regulation loops, worst phase margin at 2, 8 and 14 uA (deg)
-     - 67.2
-     - 72.0
-     - 67.0
+     - 67.6
+     - 70.2
+     - 67.6
      - at least 60
      - doubler, extracted
-   * - test-pin current against the held current, x = 1, 4 and 7 uA (%)
-     - 0.47
-     - 0.18
-     - 1.40
+   * - test mirror's copy regulator in test mode, worst phase margin at 2, 8 and 14 uA (deg)
+     - 69.7
+     - 70.4
+     - 68.5
+     - at least 60, the project's own row
+     - doubler, extracted
+   * - test-pin current against the held current, x = 1, 4 and 7 uA, doubler and test mirror (%)
+     - 0.53
+     - 0.27
+     - 1.06
      - 2
      - testpin, schematic
    * - the same, eight mismatch samples (%)
-     - 0.39 to 20.9
+     - 1.28 to 18.6
      -
      -
      - 2 at tt, not met
      - testpin, schematic
+   * - test-pin current in a freeze at stage 1 against memory A's held current less J of the pin's sink,
+       IIN = 1, 4 and 7 uA, whole circuit (%)
+     - 0.56
+     - 0.77
+     - 0.19
+     - 2 (test_pin_circuit)
+     - testfreeze, extracted
+   * - the same against memory A's held current less its sampled current less IIN (%)
+     - 4.19
+     - 3.12
+     - 4.00
+     - 2 (test_pin_input), not met at 1 uA
+     - testfreeze, extracted
+   * - magnitude of ITEST outside test mode, over the two discarded conversions (nA)
+     - 0.005
+     - 0.001
+     - 0.54
+     -
+     - testfreeze, extracted
    * - failures of the logic testbench
      - 0
      -
@@ -454,13 +488,14 @@ signoff run signoff/si_memory.toml: DRC clean, LVS matched, and the hold error o
 The power row counts both supplies of the macro in the adc16 bench, where the controller runs in Icarus
 and only its output cells draw from VDDD. The flow's report gives the controller 11.2 uW at the slow
 library and 16.9 uW at the fast one at 4 MHz (OpenSTA's default switching activity), so the whole macro
-draws at most about 186 uW at tt.
+draws at most about 195 uW at tt.
 
-The code's gain follows IREF. A straight line fitted to the sixteen codes of adc16 has a gain 0.23 % high with an offset of +0.54 LSB at
-tt, 0.35 % high and +0.15 LSB at ss_cold and 0.12 % high and +0.36 LSB at ff_hot, all untrimmed. The model fitted at tt converts the sixteen
-currents of adc16 to the transistors' code at eight of them and one code below at the other eight, a worst
-difference of 1 code (make model on commit ce3a14a on 2026-12-24, against the adc16 run at tt that it
-started beside the model bench).
+The code's gain follows IREF. A straight line fitted to the sixteen codes of adc16 has a gain 0.53 % high
+with an offset of +0.53 LSB at tt, 1.21 % high and -0.08 LSB at ss_cold and 0.12 % high and +0.36 LSB at
+ff_hot, all untrimmed. The model fitted at tt converts the
+sixteen currents of adc16 to the transistors' code at eleven of them and one code below at the other
+five, a worst difference of 1 code (make model on commit 343c8f2 on 2026-12-25, against the adc16 run at
+tt that it started beside the model bench).
 
 Not met
 ~~~~~~~
@@ -479,20 +514,19 @@ Not met
        quiet analog supply is needed. Scaled linearly from these figures, the 31 nA of the specification
        corresponds to well under 1 mV of fast steps. Three attempts and a common-gate pin path that was
        built and taken out again are recorded in the design-failure notes.
-   * - cft_reduction_mismatch
-     - The cancelled error spreads by about 25 nA one sigma against about 90 nA of uncancelled error.
-       Which device pairs cause the spread has not been analysed. Sample 5 finds no operating point in
-       the cft bench, which starts the bias loop near its working point but not the doubler's
-       output-side regulator (notes "Feedthrough bench without an operating point at ss_cold" and
-       "Whole circuit without an operating point at ss_cold_hv").
-   * - residue_settling
-     - After the join the residue overshoots its settled value and comes within 6.25 nA of it only about
-       185 ns later, against the 115 ns that the cycle leaves. VS of the sampling memory recovers from
-       the join with about 35 ns, and in a step down the gate shares charge with a drain that floated
-       near VDDA before the join (note "Residue sample not settled at the ends of the range").
    * - test_pin_mismatch
      - ITEST is a full-scale copy of J + x less a separate PMOS return of J + 2 uA, and the mismatch of
        that return against the standing currents shows directly at x = 1 uA.
+   * - dnl
+     - Met at tt and ss_cold and in seven of the eight samples at ff_hot. In sample 1 at ff_hot the codes
+       at the first stage's two decision points are 0.85 and 0.79 LSB wide: that sample's doubler
+       curvature, its high comparator's threshold and memory B's hold slope each widen them (note "DNL of
+       one mismatch sample at ff_hot").
+   * - test_pin_input
+     - ITEST is within 0.77 % of the held stage current (test_pin_circuit), but memory A's sample also
+       holds the 23 to 38 nA that the photodiode's capacitance and shunt still draw when its switch opens,
+       so against the held current less the sampled current less IIN the error at 1 uA is 3.1 to 4.2 %. Three attempts on the
+       input are recorded in the notes "Test pin against IIN, first attempt" to "third attempt".
    * - enob (stretch)
      - The sampled-noise estimate of 48 nA rms is more than twice the 20 nA of the design's budget.
 
@@ -501,8 +535,8 @@ Curves
 
 .. figure:: img/model_transfer.png
 
-   Transfer of the model fitted at tt without mismatch, from a ramp of 4864 conversions (make model on
-   2026-12-24 with the model bench of commit 6a5b5b2, lansi/model_report.py).
+   Transfer of the model fitted at tt without mismatch, from its code-density ramp of 4260 conversions
+   (make model on 2026-12-25 on commit 343c8f2, lansi/model_report.py).
 
 .. figure:: img/model_linearity.png
 
@@ -540,10 +574,10 @@ exactly the input of its amplifier. The bias cell's reference diode takes its ca
 of its own current. That loop reaches the reference node only through the cascode's source, so its gain
 is far below one (a hand argument with no bench). No block is self-biased, because every standing current
 is mirrored from IREF. The range crossings (ss at 1.26 V and -40 C, ff at 1.14 V and 85 C, tt with the
-passives at wcs and at bcs) are in the document "Range crossings"; every case there is inside its limit,
-convert at ss with 1.26 V and -40 C included since the whole-circuit benches start the doubler's
-output-side regulator at its working levels (note "Whole circuit without an operating point at
-ss_cold_hv").
+passives at wcs and at bcs) are in the document "Range crossings"; every case there that ran is inside
+its limit, and the whole circuit at ss with 1.26 V and -40 C finds no operating point in the simulator
+(note "Whole circuit without an operating point at ss_cold_hv, again"), so the conversion there is not
+shown.
 
 Test mode
 ~~~~~~~~~
@@ -665,7 +699,10 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
        current (the last 5.5 ns before its switch opens) less IIN (test_pin_input); ITEST outside test mode
        over the two discarded conversions
    * - adc16
-     - the whole circuit converting 16 currents from 0.2 to 7.8 uA at 500 kS/s
+     - the whole circuit converting 16 currents from 0.2 to 7.8 uA at 500 kS/s and then 0 and 8 uA,
+       with memory A's current in each of the 18 conversions read over the last 5.5 ns before its
+       sampling switch opens and over the last 5.5 ns of cycle 1, where the other memory takes the
+       residue (held minus sampled, mean removed: hold_error_conversion)
    * - convert
      - the whole circuit converting one current, used by make typ
    * - testmode (make testmode)
@@ -682,12 +719,14 @@ next stage, and the whole-circuit benches run the controller in Icarus through d
      - the OpenROAD flow of the controller, reporting the worst slack of the slow and fast corners and
        the routing violations
 
-In the sign-off run of the Performance table each run was one ngspice thread. adc16 took 661 s at tt,
-672 s at ss_cold and 1064 s at ff_hot, where it keeps ngspice's trtol of 1 (note "Convergence and run
-time of the adc16 bench"), and the settle bench 73 s at ff_hot, the one corner at which CI runs it.
+In the sign-off run of the Performance table each run was one ngspice thread. adc16 took 795 s at tt,
+802 s at ss_cold and 1254 s at ff_hot, where it keeps ngspice's trtol of 1 (note "Convergence and run
+time of the adc16 bench"), testfreeze 87 to 117 s a run, and the settle bench 78 s at ff_hot, the one
+corner at which CI runs it.
 
 CI time
 ~~~~~~~
 
-The last run of .ci/run, on commit e073db2 in a clean clone with an empty HOME on this project's 8-core
-build machine, took 1477 s of wall time and 122.1 CPU-minutes (document "CI time").
+The last run of .ci/run, on commit 343c8f2 in a clean clone with an empty HOME on this project's 8-core
+build machine, took 1880 s of wall time and 176.7 CPU-minutes, over the budget of 150 CPU-minutes
+(document "CI time", note "CI above its CPU budget").

@@ -256,10 +256,9 @@ later, on the whole circuit.
      - CI takes 253 CPU-minutes, more than a two-core machine finishes in 120 minutes.
      - A budget of 150 CPU-minutes, allotted bench by bench.
      - .ci/run under /usr/bin/time on a clean clone, recorded bench by bench in document "CI time":
-       133.8 CPU-minutes and 1638 s of wall time on commit 5e3d22a, against 253 before. An earlier run
-       of the same benches took 176.1 CPU-minutes, so the margin depends on the load of the machine,
-       and adc16, the model bench and ripple are over their allotments (note "CI above its CPU budget
-       in one run").
+       176.7 CPU-minutes and 1880 s of wall time on commit 343c8f2, over the budget, with the
+       whole-circuit test-pin bench added; adc16, the model bench and ripple are over their allotments
+       (note "CI above its CPU budget"). Open.
    * - RV-13
      - serious
      - A test mirror that copies the doubler's input also copies the comparators' 2 uA shift.

@@ -144,10 +144,13 @@ the run and sits on the replica through two cycles.
 
 From the fit the bench runs the model with the controller (model/tb_convert.sv):
 
-- dnl_lsb and missing_codes from a ramp of 4864 conversions over -0.5 to 9 uA (32 hits a code), with
-  the noise left out so that the code widths show the stage alone. The ramp overdrives both ends, so that
-  a sample whose digit sources or offset move the whole transfer still reaches both end codes, which
-  are left out of the figures; a ramp that misses either end code stops the bench.
+- dnl_lsb and missing_codes from a ramp with the noise left out, so that the code widths show the stage
+  alone. A coarse scan of the model from -2 to 10.5 uA in 20 nA steps finds the highest input below
+  mid-scale that gives code 0 and the lowest above it that gives code 127, and the ramp runs from 4 LSB
+  below the first to 4 LSB above the second, 32 conversions a code (4260 at tt without mismatch). It so
+  reaches both end codes in a sample whose digit sources or offset move the whole transfer, and stays
+  clear of the folds 1.2 to 1.4 uA beyond them, where the model's codes return to 1 and to 126. The end
+  codes are left out of the figures, and a scan that misses either end code stops the bench.
 - enob from 4096 conversions of a sine of 67 cycles, 3.98 uA around 4 uA, with the fitted noise and the
   seed of the sample, by a three-parameter sine fit. It is an estimate, because the noise is one white
   draw a sample sized from .noise.
@@ -167,11 +170,11 @@ with exit status 1.
 Results
 -------
 
-The figures below come from signoff sim of the model bench with eight samples at each corner, on commit
-7ed6e0b on 2026-12-24, with si_memory extracted and the other blocks as schematics. Every run's
-transient ran with its first largest step of 1 ns. The nine runs of a corner ran three at a time on a
-machine shared with other work, and a sample took 86 to 94 s at tt, 80 to 90 s at ss_cold and 67 to 81 s
-at ff_hot.
+The figures below come from the model bench's runs in the CI run on commit 343c8f2 on 2026-12-25
+(signoff run signoff/lansi.toml, eight samples at each corner), with si_memory extracted and the other
+blocks as schematics. Two runs, sample 1 at tt and sample 4 at ss_cold, stopped on a time step with steps
+of up to 1 ns and ran again with steps of up to 0.5 ns (166 and 173 s); the others took 73 to 89 s, up to
+eight runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +186,9 @@ at ff_hot.
      - ff_hot
    * - dnl_lsb, eight samples
      - at most 0.75
-     - 0.07 to 0.37
-     - 0.07 to 0.63
-     - 0.09 to 0.39
+     - 0.25 to 0.59
+     - 0.26 to 0.56
+     - 0.15 to 0.85
    * - missing_codes, eight samples
      - 0
      - 0
@@ -193,29 +196,29 @@ at ff_hot.
      - 0
    * - stage_misfit_lsb, eight samples
      - at most 0.1
-     - 0.007 to 0.016
-     - 0.002 to 0.018
-     - 0.047 to 0.074
+     - 0.005 to 0.021
+     - 0.004 to 0.030
+     - 0.030 to 0.057
    * - dnl_lsb, no mismatch
      -
-     - 0.29
-     - 0.20
-     - 0.29
+     - 0.36
+     - 0.33
+     - 0.22
    * - stage_misfit_lsb, no mismatch
      -
      - 0.005
      - 0.005
-     - 0.052
+     - 0.045
    * - enob (stretch), no mismatch, estimate
      - 6.5
-     - 5.29
-     - 5.28
-     - 5.35
+     - 5.26
+     - 5.41
+     - 5.34
    * - residue_error_lsb, no mismatch
      - 0.25 at tt
-     - 0.04
-     - 0.06
-     - 0.32
+     - 0.08
+     - 0.08
+     - 0.35
    * - standing_ua, no mismatch
      -
      - 4.021
@@ -223,15 +226,16 @@ at ff_hot.
      - 4.038
    * - bench run time, no mismatch (s)
      -
-     - 92
-     - 81
-     - 70
+     - 88
+     - 89
+     - 83
 
-Over the eight samples J spread from 3.90 to 4.35 uA at tt, 3.86 to 4.37 uA at ss_cold and 3.92 to
-4.32 uA at ff_hot, and input_offset_na from -80 to 355 nA, -120 to 380 nA and -60 to 317 nA, which the
-model takes through its input transfer. The dnl row's worst figure is 0.63 LSB in ss_cold sample 5,
-where the digit sources came out 6 % above half and all of the full scale (sub1 4.25 uA, sub2 8.51 uA). At ff_hot the stage check reads memory B 20 nA higher
-than the model at 4.4 uA, where a residue taken at low current settles most slowly.
+Over the eight samples J spread from 3.86 to 4.26 uA at tt, 3.81 to 4.27 uA at ss_cold and 3.89 to
+4.25 uA at ff_hot, and input_offset_na from -114 to 291 nA, -169 to 288 nA and -89 to 270 nA, which the
+model takes through its input transfer. The dnl row's worst figure is 0.85 LSB in ff_hot sample 1, above
+the limit (note "DNL of one mismatch sample at ff_hot"). At ff_hot the stage check reads memory B 22 nA
+higher than the model at 4.45 uA, the residue of the pin at 0.2 uA, where a residue taken at low current
+settles most slowly.
 
 The planted fault tests/faults/digit_source_wide.patch draws the doubler's high digit source 8.5 um
 wide instead of 8 um. On a patched copy of commit a07579c with the retry of the next commit (signoff
@@ -250,8 +254,7 @@ worst difference from the transistors' codes.
 .. image:: img/model_transfer.png
 .. image:: img/model_linearity.png
 
-In make model on commit ce3a14a on 2026-12-24 (and the same on commit 6aa405d) the adc16 run at tt took
-22 minutes and met its rows (worst code error 1.27 LSB, 169 uW). The model read the same code as the
-transistors at eight of the sixteen currents and one code below at the other eight (0.71, 1.21, 2.73,
-3.24, 3.75, 4.25, 5.27 and 7.8 uA), so the worst difference is 1 LSB. The model bench beside it took
-76 s and 100 s.
+In make model on commit 343c8f2 on 2026-12-25 the adc16 run at tt took 14 minutes and met its rows
+(worst code error 1.41 LSB, 178 uW). The model read the same code as the transistors at eleven of the
+sixteen currents and one code below at the other five (2.23, 2.73, 3.24, 6.79 and 7.29 uA), so the worst
+difference is 1 LSB. The model bench beside it took 77 s.

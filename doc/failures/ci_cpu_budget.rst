@@ -1,5 +1,5 @@
-CI above its CPU budget in one run
-==================================
+CI above its CPU budget
+=======================
 
 The architecture gives CI 150 CPU-minutes, so that it finishes within 120 minutes on a machine with two
 cores. After the cuts below, .ci/run on commit 9f68bb2 took 176.1 CPU-minutes and 2092 s of wall time on
@@ -42,3 +42,35 @@ ff_hot by up to 10.2 nA from a run at 0.25 ns.
 Not mended. The fine ripple sweep that the plan brings with the common-gate pin path runs outside CI,
 and CI then runs only the worst positions that it finds, within the 20 minutes allotted. Merging the
 model bench's dc sweeps into fewer analyses would save a few seconds a run.
+
+Runs with the whole-circuit test-pin bench
+------------------------------------------
+
+Figure: .ci/run on commit 343c8f2 took 176.7 CPU-minutes (10545 s user, 56 s system) and 1880 s of
+wall time, and on commit 048b314 160.4 CPU-minutes and 1761 s, on the same 8-core machine with nothing
+else of this project running (document "CI time").
+
+Cause: against the run on 5e3d22a (133.8) the testfreeze bench is new (14.9 minutes, nine runs of the
+whole circuit to 5.9 us), adc16 runs two more conversions for the hold reading (37.4 us in place of
+35 us), and the test mirror's copy regulator and the reference replica add devices to every bench
+that holds the stage: adc16 took 47.5 minutes against 39.9, the model bench 42.9 against 31.8 (two of
+its runs repeated their transient with smaller steps, 166 and 173 s), ripple 35.6 against 29.7 and cft
+14.2 against 12.6.
+
+Tried on 2026-12-25 and not kept:
+
+- adc16 at ff_hot with a largest step of 5 ns at trtol 1 (signoff sim of a copy of the deck): 1369 s
+  against 1254 s in CI, with the hold figure at 10.54 nA against 10.62 nA; no saving.
+- The model bench's transient with steps of up to 2 ns and time-step marks before each opening and
+  after each switch command (signoff sim of the model at tt, ss_cold and ff_hot without mismatch, side by
+  side with the committed bench): 77, 90 and 73 s against 80, 92 and 87 s, every fitted parameter within
+  4e-4 of the committed fit. The transient is not held back by its largest step.
+- cft with steps of up to 2 ns and the same marks (signoff sim at the three corners without
+  mismatch): 50 to 53 s a run, against 61 to 76 s in the CI run on 048b314, which ran under other load
+  and started the memory's gate at 0.68 V; against that run the cancelled error moved by up to 1.7 nA
+  and the reference error by up to 3.4 nA. About 3 minutes in all, not enough to matter, and not
+  compared with the committed start.
+
+Not mended. The plan meets the budget by running ripple only at its worst edge positions, found by a
+fine sweep outside CI (make ripple-sweep), which is not built; ripple then takes about a third of its
+35.6 minutes. The item stays on the pending list as ci:cpu_minutes, a row of the project's own.

@@ -33,3 +33,6 @@ Fix: benches/harness.sp, which the whole-circuit benches include, starts those f
 "Range crossings"). The CI run on the commit with the change printed the same adc16 figures as before it,
 and make testmode, which includes the same harness, moved by 0.02 % at most in its errors and by 0.1 to
 0.6 nA per 100 us in four of its nine droops (datasheet, section "Test mode").
+
+The crossing fails again on the circuit with the test mirror's copy regulator and the reference replica
+(note "Whole circuit without an operating point at ss_cold_hv, again").

@@ -59,5 +59,5 @@ less IIN the test pin shows the input's settling. That reading is kept as its ow
 
 With VREF later moved onto the reference replica's own node (note "Hold error of the cancelled memory in
 conversion"), ITEST is within 0.77 % of the held current less J, and the reading against the sampled
-current less IIN is 4.19 % at tt, 3.12 % at ss_cold and 4.00 % at ff_hot at 1 uA, with 23 to 37 nA of
-the pin's settling current (CI run on commit 048b314).
+current less IIN is 4.19 % at tt, 3.12 % at ss_cold and 4.00 % at ff_hot at 1 uA, with 23 to 38 nA of
+the pin's settling current (CI run on commit 343c8f2).

@@ -26,41 +26,45 @@ voltage.
 
 ## Results
 
-The figures below come from the sign-off run that .ci/run made in a clean clone of commit 5e3d22a on
+The figures below come from the sign-off run that .ci/run made in a clean clone of commit 343c8f2 on
 2026-12-25 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
-for the drawn memory. That run took 1638 s of wall time and 134 CPU-minutes, and the run on commit
-9f68bb2, with the same benches, printed the same figures in 2092 s and 176 CPU-minutes (doc/ci_time.rst).
-residue_settling is judged at ff_hot in CI, and its tt and ss_cold figures come from `signoff sim
-signoff/lansi.toml settle --corner CORNER --samples 0` on commit 6f0ecb5 on 2026-12-24.
-Every bench that contains si_memory simulates its netlist extracted from the layout (extracted), and the
-other blocks as schematics. The doubler bench contains si_memory, which takes the residue, so its figure
-is marked extracted too. Only testpin contains no si_memory (schematic), and the model rows use the
-model fitted to transistor runs at the same corner and sample. A range is the least and the greatest of
-eight fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason,
-and the datasheet (doc/datasheet.rst) gives the same table with the reasons for what is not met.
+for the drawn memory in the same run. That run took 1880 s of wall time and 176.7 CPU-minutes, over the
+budget of 150 (doc/ci_time.rst; the item is on signoff/pending). residue_settling is judged at ff_hot in
+CI, and its tt and ss_cold figures come from `signoff sim signoff/lansi.toml settle --corner CORNER
+--samples 0` on commit 4e975f0 on 2026-12-25, whose circuit is the same. Every bench that contains
+si_memory simulates its netlist extracted from the layout (extracted), and the other blocks as
+schematics. The doubler bench contains si_memory, which takes the residue, so its figure is marked
+extracted too. Only testpin contains no si_memory (schematic), and the model rows use the model fitted
+to transistor runs at the same corner and sample. A range is the least and the greatest of eight
+fixed-seed mismatch samples. Rows marked pending are listed in signoff/pending with their reason, and the
+datasheet (doc/datasheet.rst) gives the same table with the reasons for what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| convert_typ, convert: worst code error, sixteen currents | 2 LSB at tt, 4 LSB | 1.27 | 0.95 | 0.95 | extracted | met |
-| inl: sixteen currents against the best-fit line | 1.5 LSB | 0.75 | 0.56 | 0.57 | extracted | met |
+| convert_typ, convert: worst code error, sixteen currents | 2 LSB at tt, 4 LSB | 1.41 | 1.52 | 0.95 | extracted | met |
+| inl: sixteen currents against the best-fit line | 1.5 LSB | 0.75 | 0.44 | 0.57 | extracted | met |
 | monotonic: code reversals | 0 | 0 | 0 | 0 | extracted | met |
-| power: both supplies at 500 kS/s, controller logic excluded | 250 uW at tt | 169 | 151 | 190 | extracted | met |
-| dnl: eight mismatch samples | 0.75 LSB | 0.07 to 0.37 | 0.07 to 0.63 | 0.09 to 0.39 | model | met |
-| dnl_typ (the project's own): the same without mismatch | 0.75 LSB at tt | 0.29 | | | model | met |
+| power: both supplies at 500 kS/s, controller logic excluded | 250 uW at tt | 178 | 160 | 200 | extracted | met |
+| dnl: eight mismatch samples | 0.75 LSB | 0.25 to 0.59 | 0.26 to 0.56 | 0.15 to 0.85 | model | missed in sample 1 at ff_hot, pending |
+| dnl_typ (the project's own): the same without mismatch | 0.75 LSB at tt | 0.36 | | | model | met |
 | missing_codes: eight mismatch samples | 0 | 0 | 0 | 0 | model | met |
-| enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.29 | 5.28 | 5.34 | model | missed, gates nothing |
-| model_agreement: stage residue from the pin, model against transistors | 0.25 LSB at tt | 0.04 | | | model, extracted | met |
-| stage_misfit (the project's own): worst misfit of the stage fit, eight mismatch samples | 0.1 LSB | 0.007 to 0.016 | 0.002 to 0.018 | 0.047 to 0.074 | model | met |
-| hold_error: signal-dependent hold error, 0 to 8 uA | 30 nA | 16.8 | 27.8 | 14.6 | extracted | met |
-| cft_reduction: feedthrough at 4 uA against the reference switch held | at least 80 % | 89.1 | 86.4 | 90.4 | extracted | met |
-| cft_reduction_mismatch: the same, eight samples | at least 80 % at tt | 45.3 to 91.9 in seven samples, no operating point in sample 5 | | | extracted | missed, pending |
-| residue_settling (the project's own): residue 115 ns after the join against its settled value, stepped 14 to 2 and 2 to 14 uA | 6.25 nA at ff_hot | 14.0 | 17.0 | 17.0 | extracted | missed, pending |
-| supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6604 | 7251 | 6019 | extracted | missed, pending |
-| supply_ripple_100mv (stretch) | 31 nA | 8100 | 8250 | 7250 | extracted | missed, gates nothing |
-| follower_pm: follower loop phase margin | at least 60 deg | 71.7 | 66.4 | 83.3 | extracted | met |
-| doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.2 | 72.0 | 67.0 | extracted | met |
-| test_pin: test-pin current against the held current | 2 % | 0.47 | 0.18 | 1.40 | schematic | met |
-| test_pin_mismatch: the same, eight samples | 2 % at tt | 0.39 to 20.9 | | | schematic | missed, pending |
+| enob (stretch): full-scale sine, noise estimated from .noise | at least 6.5 | 5.26 | 5.41 | 5.34 | model | missed, gates nothing |
+| model_agreement: stage residue from the pin, model against transistors | 0.25 LSB at tt | 0.08 | | | model, extracted | met |
+| stage_misfit (the project's own): worst misfit of the stage fit, eight mismatch samples | 0.1 LSB | 0.005 to 0.021 | 0.004 to 0.030 | 0.030 to 0.057 | model | met |
+| hold_error: signal-dependent hold error, 0 to 8 uA, end of the hold phase | 30 nA | 9.7 | 21.3 | 6.8 | extracted | met |
+| hold_error_conversion (the project's own): the same for memory A in conversion, whole circuit | 30 nA | 14.1 | 24.8 | 10.6 | extracted | met |
+| cft_reduction: feedthrough at 4 uA against the reference switch held | at least 80 % | 90.9 | 91.0 | 99.5 | extracted | met |
+| cft_reduction_mismatch: the same, eight samples | at least 80 % at tt | 80.9 to 98.9 | | | extracted | met |
+| residue_settling (the project's own): residue 115 ns after the join against its settled value, stepped 14 to 2 and 2 to 14 uA | 6.25 nA at ff_hot | 15.1 | 10.6 | 2.7 | extracted | met at ff_hot, where it is judged |
+| supply_ripple: held residue moved by 50 mV of square wave | 31 nA | 6663 | 7301 | 6081 | extracted | missed, pending |
+| supply_ripple_100mv (stretch) | 31 nA | 8105 | 8288 | 7259 | extracted | missed, gates nothing |
+| follower_pm: follower loop phase margin | at least 60 deg | 69.2 | 64.8 | 80.1 | extracted | met |
+| doubler_pm: worst phase margin of the doubler's loops | at least 60 deg | 67.6 | 70.2 | 67.6 | extracted | met |
+| test_copy_pm (the project's own): the test mirror's copy regulator in test mode | at least 60 deg | 69.7 | 70.4 | 68.5 | extracted | met |
+| test_pin: test-pin current against the held current, doubler and test mirror | 2 % | 0.53 | 0.27 | 1.06 | schematic | met |
+| test_pin_mismatch: the same, eight samples | 2 % at tt | 1.28 to 18.6 | | | schematic | missed, pending |
+| test_pin_circuit (the project's own): the same in a freeze at stage 1, whole circuit, against memory A's held current less J of the pin's sink, 1, 4 and 7 uA | 2 % | 0.56 | 0.77 | 0.19 | extracted | met |
+| test_pin_input (the project's own): the same against memory A's held current less its sampled current less IIN | 2 % | 4.19 | 3.12 | 4.00 | extracted | missed at 1 uA, pending |
 | logic_bench: failures of the logic testbench | 0 | 0 | | | model and RTL | met |
 | reset_test: outputs unknown after reset | 0 | 0 | | | RTL | met |
 | flow_setup, flow_hold: worst slack, slow and fast libraries | at least 0 ns | 3.84, 0.094 | | | OpenROAD flow | met |
@@ -102,7 +106,7 @@ make check
 `make typ IIN=3.2u` builds the controller, makes the Python environment in .venv and converts one current
 at the typical corner on the whole circuit, with si_memory extracted from its layout and the other blocks
 as schematics, printing for example `IIN=3.2u code=52 (si_memory extracted, other blocks schematic)` (the
-line that it printed on 2026-12-24 on commit 5bca0d6 and on the commit that follows it). The words in
+line that it printed on 2026-12-25 on commit 343c8f2). The words in
 parentheses name the blocks that have a layout key in signoff/lansi.toml, which the run simulates
 extracted, and a configuration that cannot be read stops it before the simulation. A value that is not a
 current, a negative one or an empty one is refused with a one-line message. A value above 8 uA is
@@ -114,7 +118,7 @@ tests, prints the open items of signoff/pending and runs `signoff run` on each c
 |---|---|
 | `make typ IIN=...` | one conversion at typical, whole circuit with si_memory extracted |
 | `make check` | build, tests, open items, sign-off |
-| `make corners` | hold, cft, ripple, fvf, doubler, settle, testpin and adc16 at tt, ss_cold and ff_hot |
+| `make corners` | hold, cft, ripple, fvf, doubler, settle, testpin, testfreeze and adc16 at tt, ss_cold and ff_hot |
 | `make mc` | the memory and test-pin benches over eight fixed-seed mismatch samples |
 | `make testmode` | what a tester reads from ITEST in test mode at 1, 4 and 7 uA at tt, ss_cold and ff_hot, with si_memory extracted, printed as a table at the end (nine runs, three at a time, about an hour) |
 | `make core` | draws si_memory with the kit's PCells (layout/si_memory.py) into build/layout/si_memory.gds |
