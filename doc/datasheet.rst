@@ -727,6 +727,6 @@ corner at which CI runs it.
 CI time
 ~~~~~~~
 
-The last run of .ci/run, on commit 343c8f2 in a clean clone with an empty HOME on this project's 8-core
-build machine, took 1880 s of wall time and 176.7 CPU-minutes, over the budget of 150 CPU-minutes
-(document "CI time", note "CI above its CPU budget").
+The last run of .ci/run, on commit d368531 in a clean clone with an empty HOME on this project's 8-core
+build machine, took 1745 s of wall time and 160.3 CPU-minutes, over the budget of 150 CPU-minutes, and
+printed the figures of the Performance table (document "CI time", note "CI above its CPU budget").

@@ -256,7 +256,7 @@ later, on the whole circuit.
      - CI takes 253 CPU-minutes, more than a two-core machine finishes in 120 minutes.
      - A budget of 150 CPU-minutes, allotted bench by bench.
      - .ci/run under /usr/bin/time on a clean clone, recorded bench by bench in document "CI time":
-       176.7 CPU-minutes and 1880 s of wall time on commit 343c8f2, over the budget, with the
+       160.3 CPU-minutes and 1745 s of wall time on commit d368531, over the budget, with the
        whole-circuit test-pin bench added; adc16, the model bench and ripple are over their allotments
        (note "CI above its CPU budget"). Open.
    * - RV-13

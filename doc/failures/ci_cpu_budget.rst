@@ -46,14 +46,15 @@ model bench's dc sweeps into fewer analyses would save a few seconds a run.
 Runs with the whole-circuit test-pin bench
 ------------------------------------------
 
-Figure: .ci/run on commit 343c8f2 took 176.7 CPU-minutes (10545 s user, 56 s system) and 1880 s of
-wall time, and on commit 048b314 160.4 CPU-minutes and 1761 s, on the same 8-core machine with nothing
-else of this project running (document "CI time").
+Figure: .ci/run on commit d368531 took 160.3 CPU-minutes (9568 s user, 49 s system) and 1745 s of wall
+time, on commit 343c8f2, with the same benches, 176.7 CPU-minutes and 1880 s, and on commit 048b314
+160.4 CPU-minutes and 1761 s, on the same 8-core machine with nothing else of this project running
+(document "CI time").
 
-Cause: against the run on 5e3d22a (133.8) the testfreeze bench is new (14.9 minutes, nine runs of the
+Cause: against the run on 5e3d22a (133.8) the testfreeze bench is new (15.1 minutes on d368531, nine runs of the
 whole circuit to 5.9 us), adc16 runs two more conversions for the hold reading (37.4 us in place of
 35 us), and the test mirror's copy regulator and the reference replica add devices to every bench
-that holds the stage: adc16 took 47.5 minutes against 39.9, the model bench 42.9 against 31.8 (two of
+that holds the stage: in the run on 343c8f2 adc16 took 47.5 minutes against 39.9, the model bench 42.9 against 31.8 (two of
 its runs repeated their transient with smaller steps, 166 and 173 s), ripple 35.6 against 29.7 and cft
 14.2 against 12.6.
 

@@ -28,8 +28,9 @@ voltage.
 
 The figures below come from the sign-off run that .ci/run made in a clean clone of commit 343c8f2 on
 2026-12-25 (`signoff run signoff/lansi.toml`, fixed seeds), and from `signoff run signoff/si_memory.toml`
-for the drawn memory in the same run. That run took 1880 s of wall time and 176.7 CPU-minutes, over the
-budget of 150 (doc/ci_time.rst; the item is on signoff/pending). residue_settling is judged at ff_hot in
+for the drawn memory in the same run. .ci/run on commit d368531, which changes only documents, printed
+the same figures in 1745 s of wall time and 160.3 CPU-minutes, and the run on 343c8f2 took 1880 s and
+176.7 CPU-minutes, both over the budget of 150 (doc/ci_time.rst; the item is on signoff/pending). residue_settling is judged at ff_hot in
 CI, and its tt and ss_cold figures come from `signoff sim signoff/lansi.toml settle --corner CORNER
 --samples 0` on commit 4e975f0 on 2026-12-25, whose circuit is the same. Every bench that contains
 si_memory simulates its netlist extracted from the layout (extracted), and the other blocks as
