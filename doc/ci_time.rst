@@ -9,9 +9,10 @@ Runs
 ----
 
 Each run below is .ci/run in a clean clone with an empty HOME on this project's 8-core build machine,
-under /usr/bin/time, on 2026-12-25. The runs on d368531 and 343c8f2 ended with lansi SIGNOFF OPEN (every
+under /usr/bin/time, on 2026-12-25. The runs on e52ae63, d368531 and 343c8f2 ended with lansi SIGNOFF OPEN (every
 failure on signoff/pending) and si_memory SIGNOFF PASS, with the same figure in every row; d368531
-changes only documents, plots and the pending list against 343c8f2. The run on 048b314 ended with lansi
+changes only documents, plots and the pending list against 343c8f2, and e52ae63 only documents and
+the pending list against d368531 (run in a clean clone of main). The run on 048b314 ended with lansi
 SIGNOFF FAIL, because two model runs stopped (note "Model ramp that missed the end codes"). The three
 earlier runs had fewer benches: testfreeze and the hold reading of adc16 came with commits 7ea78e1 and
 4e975f0, and the test mirror's copy regulator and the reference replica added devices to every bench
@@ -25,6 +26,11 @@ that holds the stage.
      - User CPU
      - System CPU
      - CPU-minutes
+   * - e52ae63
+     - 1829 s
+     - 9919 s
+     - 54 s
+     - 166.2
    * - d368531
      - 1745 s
      - 9568 s
@@ -56,8 +62,8 @@ that holds the stage.
      - 60 s
      - 176.1
 
-The budget is 150 CPU-minutes. The runs on d368531, 343c8f2 and 048b314 missed it by 10, 27 and 10
-minutes (note "CI above its CPU budget"). The same benches take up to 76 % longer in one run than in
+The budget is 150 CPU-minutes. The runs on e52ae63, d368531, 343c8f2 and 048b314 missed it by 16, 10,
+27 and 10 minutes (note "CI above its CPU budget"). The same benches take up to 76 % longer in one run than in
 another on this machine (adc16 38 %, the model bench 22 to 76 %, ripple 15 to 23 % between 9f68bb2 and
 5e3d22a; up to 19 % between 343c8f2 and d368531, the model bench), so a single run does not fix the figure to better than
 about a third.

@@ -47,7 +47,8 @@ Runs with the whole-circuit test-pin bench
 ------------------------------------------
 
 Figure: .ci/run on commit d368531 took 160.3 CPU-minutes (9568 s user, 49 s system) and 1745 s of wall
-time, on commit 343c8f2, with the same benches, 176.7 CPU-minutes and 1880 s, and on commit 048b314
+time, on commit e52ae63 166.2 CPU-minutes and 1829 s, on commit 343c8f2, with the same benches, 176.7
+CPU-minutes and 1880 s, and on commit 048b314
 160.4 CPU-minutes and 1761 s, on the same 8-core machine with nothing else of this project running
 (document "CI time").
 
